@@ -1,0 +1,1 @@
+"""Photodiode transimpedance front end"""

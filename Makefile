@@ -1,0 +1,53 @@
+# piarxtia
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := trim eye bw zin noise power
+
+.PHONY: setup typical test unit signoff pending gmid sizing plots corners clean
+
+# Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+# Main job: the whole circuit at the typical corner
+typical: setup
+	@for bench in $(TYPICAL); do \
+		signoff sim signoff/piarxtia.toml $$bench --corner tt || exit 1; \
+	done
+
+# Tests: unit tests, then every sign-off configuration
+test: setup unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# One bench at every corner, for example make corners BENCH=bw
+corners:
+	@test -n "$(BENCH)" || { echo "usage: make corners BENCH=name"; exit 2; }
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/piarxtia.toml $(BENCH) --corner $$corner || exit 1; \
+	done
+
+# Generated design data
+gmid:
+	$(PYTHON) tools/gmid.py generate
+
+sizing:
+	$(PYTHON) tools/sizing.py
+
+plots: setup
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build .pytest_cache

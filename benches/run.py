@@ -197,25 +197,26 @@ def bench_eye(corner):
     figure("eye_delay_ps", opening.delay * 1e12)
 
 
+def analysis(corner, code, name, commands, names):
+    """Run the photodiode at its average current through one analysis, and read back names."""
+    body = "\n".join([photodiode(corner), control(*commands, *(f'echo "r_{n} = $&{n}"' for n in names))])
+    values, output = corner.ngspice(corner.deck(body, code), name)
+    return expect(values, names, name), output
+
+
 def bench_bw(corner):
     result = run_trim(corner)
     log("AC transimpedance to 20 GHz")
-    body = "\n".join([
-        photodiode(corner),
-        control("ac dec 40 1e6 20e9",
-                "let tz = db(v(outp) - v(outn))",
-                "meas ac tz_low find tz at=1e6",
-                "meas ac tz_peak max tz",
-                "let tz_edge = tz_low - 3",
-                "meas ac f3db when tz=tz_edge fall=last",
-                "let f3db_mhz = f3db / 1e6",
-                "let peaking = tz_peak - tz_low",
-                'echo "r_tz_low = $&tz_low"',
-                'echo "r_f3db_mhz = $&f3db_mhz"',
-                'echo "r_peaking_db = $&peaking"'),
-    ])
-    values, _ = corner.ngspice(corner.deck(body, result.code), "bw")
-    tz_low, f3db, peaking = expect(values, ["tz_low", "f3db_mhz", "peaking_db"], "bw")
+    (tz_low, f3db, peaking), _ = analysis(corner, result.code, "bw", [
+        "ac dec 40 1e6 20e9",
+        "let tz = db(v(outp) - v(outn))",
+        "meas ac tz_low find tz at=1e6",
+        "meas ac tz_peak max tz",
+        "let tz_edge = tz_low - 3",
+        "meas ac f3db when tz=tz_edge fall=last",
+        "let f3db_mhz = f3db / 1e6",
+        "let peaking_db = tz_peak - tz_low",
+    ], ["tz_low", "f3db_mhz", "peaking_db"])
     figure("tz_ac_dbohm", tz_low)
     figure("f3db_mhz", f3db)
     figure("peaking_db", peaking)
@@ -224,17 +225,12 @@ def bench_bw(corner):
 def bench_zin(corner):
     result = run_trim(corner)
     log("input impedance, 1 kHz to 500 MHz")
-    body = "\n".join([
-        photodiode(corner),
-        control("ac dec 40 1e3 500e6",
-                "let zin = abs(v(in) / i(vpin))",
-                "meas ac zin_max max zin",
-                "meas ac zin_low find zin at=1e3",
-                'echo "r_zin_max = $&zin_max"',
-                'echo "r_zin_low = $&zin_low"'),
-    ])
-    values, _ = corner.ngspice(corner.deck(body, result.code), "zin")
-    zin_max, zin_low = expect(values, ["zin_max", "zin_low"], "zin")
+    (zin_max, zin_low), _ = analysis(corner, result.code, "zin", [
+        "ac dec 40 1e3 500e6",
+        "let zin = abs(v(in) / i(vpin))",
+        "meas ac zin_max max zin",
+        "meas ac zin_low find zin at=1e3",
+    ], ["zin_max", "zin_low"])
     figure("zin_max_ohm", zin_max)
     figure("zin_dc_ohm", zin_low)
 
@@ -242,16 +238,13 @@ def bench_zin(corner):
 def bench_noise(corner):
     result = run_trim(corner)
     log("input-referred noise, 10 kHz to 1 GHz")
-    body = "\n".join([
-        photodiode(corner),
-        control("noise v(outp, outn) ipd dec 40 1e4 1e9 1",
-                "setplot noise2",
-                'echo "r_inoise = $&inoise_total"',
-                'echo "r_onoise = $&onoise_total"',
-                "print all"),
-    ])
-    values, output = corner.ngspice(corner.deck(body, result.code), "noise")
-    inoise, onoise = expect(values, ["inoise", "onoise"], "noise")
+    (inoise, onoise), output = analysis(corner, result.code, "noise", [
+        "noise v(outp, outn) ipd dec 40 1e4 1e9 1",
+        "setplot noise2",
+        "let inoise = inoise_total",
+        "let onoise = onoise_total",
+        "print all",
+    ], ["inoise", "onoise"])
     figure("irn_ua", inoise * 1e6)
     noise_summary(output, onoise, inoise)
 

@@ -56,25 +56,15 @@ def read_columns(path):
 
 
 def transimpedance(corner, code, name):
-    body = "\n".join([
-        run.photodiode(corner),
-        run.control("ac dec 40 1e6 20e9", "let tz = db(v(outp) - v(outn))", f"wrdata {name}.txt tz",
-                    'echo "r_done = 1"'),
-    ])
-    values, _ = corner.ngspice(corner.deck(body, code), name)
-    run.expect(values, ["done"], name)
+    run.analysis(corner, code, name, ["ac dec 40 1e6 20e9", "let tz = db(v(outp) - v(outn))",
+                                      f"wrdata {name}.txt tz", "let done = 1"], ["done"])
     data = read_columns(FOLDER / f"{name}.txt")
     return data[:, 0], data[:, 1]
 
 
 def noise_density(corner, code):
-    body = "\n".join([
-        run.photodiode(corner),
-        run.control("noise v(outp, outn) ipd dec 40 1e4 1e9 1", "setplot noise1",
-                    "wrdata noise.txt inoise_spectrum", 'echo "r_done = 1"'),
-    ])
-    values, _ = corner.ngspice(corner.deck(body, code), "noise")
-    run.expect(values, ["done"], "noise")
+    run.analysis(corner, code, "noise", ["noise v(outp, outn) ipd dec 40 1e4 1e9 1", "setplot noise1",
+                                         "wrdata noise.txt inoise_spectrum", "let done = 1"], ["done"])
     data = read_columns(FOLDER / "noise.txt")
     return data[:, 0], data[:, 1]
 

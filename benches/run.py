@@ -37,7 +37,7 @@ def log(message):
     print(f"# {message}", flush=True)
 
 
-def figure(name, value, unit=""):
+def figure(name, value):
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
@@ -104,7 +104,10 @@ class Corner:
         for line in output.splitlines():
             match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
             if match and match.group(1).startswith("r_"):
-                values[match.group(1)[2:]] = float(match.group(2))
+                try:
+                    values[match.group(1)[2:]] = float(match.group(2))
+                except ValueError:
+                    raise BenchError(f"ngspice {name}: unreadable value in {line.strip()!r}") from None
         return values, output
 
 

@@ -37,7 +37,7 @@ XCVT vtail vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, 0.8 MHz
 * follower sink reference
 XMPF1 npf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=20 $ 50 uA
 XMPF2 fx vcp npf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=20 $ cascode
-XMFX fx fx vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one finger of XMK1, V_DS = V_GS, the sink's V_DS at ss_cold
+XMFX fx fx vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one finger of XMK1, diode V_DS 0.75 V against the sink's 0.78 V at tt
 XRVF fx vsf vss sky130_fd_pr__res_high_po w=0.35 l=199.675 $ 200 kOhm
 XCVF vsf vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, 0.8 MHz
 

@@ -41,10 +41,15 @@ def typical_corner(iavg):
         ["* tt", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
         + [f".include {KIT / name}" for name in INCLUDES]
         + [".option reltol=1e-4", ".temp 27", ".param vdd=1.8", ""]))
+    # Use the simulator settings that signoff gives its benches, so the plots agree with their figures
+    settings = FOLDER / "spice"
+    settings.mkdir(exist_ok=True)
+    (settings / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                         "set numdgt=10\nset ngbehavior=hsa\n")
     cells = FOLDER / "cells.spice"
     cells.write_text("\n".join((ROOT / "ip" / f"{leaf}.spice").read_text() for leaf in LEAVES))
     os.environ.update(SIGNOFF_CORNER="tt", SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
-                      SIGNOFF_DIR=str(FOLDER), SIGNOFF_IAVG=f"{iavg:g}")
+                      SIGNOFF_DIR=str(FOLDER), SIGNOFF_IAVG=f"{iavg:g}", SPICE_USERINIT_DIR=str(settings))
     return run.Corner()
 
 

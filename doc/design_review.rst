@@ -45,7 +45,7 @@ The plan of piarxtia was reviewed before design work began, by reading it agains
    * - 7
      - Tails and follower sinks had only 0.15 to 0.24 V at ss_cold, too little for cascoded mirrors.
      - medium
-     - Tails and follower sinks are single long devices at V_dsat of at most 0.15 V. The tail copy sits under a pair finger gated by vref, so it has the tail's V_DS. The follower-sink copy is diode-connected, which matches the sink's V_DS at tt (0.75 V against 0.78 V) but not at the supply extremes, where the sink sits between 0.54 V (ss_cold) and 1.03 V (ff_cold) and its current is 7 % low and 4 % high. Only bias legs are cascoded.
+     - Tails and follower sinks are single long devices at V_dsat of at most 0.15 V. The tail copy sits under a pair finger gated by vref, so it has the tail's V_DS. The follower-sink copy is diode-connected, which matches the sink's V_DS at tt (0.75 V against 0.78 V) but not at the supply extremes, where the sink sits between 0.54 V (ss_cold) and 1.03 V (ff_cold) so it carries 3.6 % less and 3.3 % more than ten times the copy's current. Only bias legs are cascoded.
      - op at ss_cold at the trimmed code: sinks and tails at least 0.25 V from saturation (own row op_sinks, at least 0.1 V, met at all four corners). eye at ss_cold.
    * - 8
      - With the reference capacitor on vss, a 10 mV vdd step moved vcg and not vref, about 15 mV at the output, more than the eye.

@@ -12,15 +12,15 @@ With L = 0.25 um the pfet copies had so little output resistance that the copy f
 
 ## The CG gate stack had no headroom
 
-The plan took V_GS of the common-gate device as 0.76 V at ss_cold. With body effect at V_SB = 0.45 V and 1 mA, a 40 um device needs 0.90 V at tt and 0.97 V at ss_cold, which puts vg at about 1.47 V at ss_cold and leaves the pfet that feeds the gate stack 0.15 V. The CG device is now 80 um at 0.6 mA (gm/ID 15.5, V_GS 0.80 V at tt, 0.88 V at ss_cold) and v(in) is 0.40 V at tt, so the feeding pfet keeps 0.29 V at ss_cold.
+The DC budget of the piarxtia architecture took V_GS of the common-gate device as 0.76 V at ss_cold. With body effect at V_SB = 0.45 V and 1 mA, a 40 um device needs 0.90 V at tt and 0.97 V at ss_cold, which puts vg at about 1.47 V at ss_cold and leaves the pfet that feeds the gate stack 0.15 V. The CG device is now 80 um at 0.6 mA (gm/ID 15.5, V_GS 0.80 V at tt, 0.88 V at ss_cold) and v(in) is 0.40 V at tt, so the feeding pfet keeps 0.29 V at ss_cold.
 
 ## The lvt pair and the load drop did not fit at ss_cold
 
-The lvt pair needs V_GS of 0.72 V at tt and 0.82 V at ss_cold at 0.8 mA, where the plan assumed 0.60 V. With the planned 0.75 V of load drop, vcg sat at 0.85 V at ss_cold and the tails would have had 0.05 V. The pair was widened to 64 um (V_GS 0.76 V at ss_cold), the CG current was cut to 0.6 mA and the load raised to 930 Ohm at code 8, so the drop is 0.56 V and the tails keep 0.24 V at ss_cold. The lost drop was made up in the load, and the post-amplifier gain fell to 1.4.
+The lvt pair needs V_GS of 0.72 V at tt and 0.82 V at ss_cold at 0.8 mA, where the architecture's DC budget assumed 0.60 V. With its 0.75 V of load drop, vcg sat at 0.85 V at ss_cold and the tails would have had 0.05 V. The pair was widened to 64 um (V_GS 0.76 V at ss_cold), the CG current was cut to 0.6 mA and the load raised to 930 Ohm at code 8, so the drop is 0.56 V and the tails keep 0.24 V at ss_cold. The lost drop was made up in the load, and the post-amplifier gain fell to 1.4.
 
 ## The nfet sink was too noisy
 
-A long nfet_01v8 sink at V_dsat of 0.23 V gave 0.20 uA^2 alone at 0.8 mA, and the total was 0.64 uA at tt, over the 0.6 uA limit. In this kit's noise model the drain noise of an nfet in strong inversion is close to 2 x 4kT gm (the gamma column of the gm/ID tables), not the 2/3 the plan assumed. At 0.6 mA with the 930 Ohm load the total was still 0.50 uA at tt and 0.53 uA at ss_hot. The sink is now a res_high_po of 667 Ohm, whose 4kT/R is a sixth of the nfet's, and the total is 0.37 uA at tt and 0.44 uA at ss_hot. The CG current is then set by vg through the sink resistor, so the sink resistor is four units in parallel and the resistor under the gate-stack copy is the same four units in series. Two consequences follow. About 13 % of the photocurrent flows into the sink resistor rather than the CG device, which the load makes up. Noise on vg now reaches the CG current, so the filter on vg was raised from 50 kOhm and 2 pF to 1 MOhm and 4 pF.
+A long nfet_01v8 sink at V_dsat of 0.23 V gave 0.20 uA^2 alone at 0.8 mA, and the total was 0.64 uA at tt, over the 0.6 uA limit. In this kit's noise model the drain noise of an nfet in strong inversion is close to 2 x 4kT gm (the gamma column of the gm/ID tables), not the factor of about 1.2 behind the architecture's noise budget (0.12 uA^2 for a 6 mS sink). At 0.6 mA with the 930 Ohm load the total was still 0.50 uA at tt and 0.53 uA at ss_hot. The sink is now a res_high_po of 667 Ohm, whose 4kT/R is a sixth of the nfet's, and the total is 0.37 uA at tt and 0.44 uA at ss_hot. The CG current is then set by vg through the sink resistor, so the sink resistor is four units in parallel and the resistor under the gate-stack copy is the same four units in series. Two consequences follow. About 13 % of the photocurrent flows into the sink resistor rather than the CG device, which the load makes up. Noise on vg now reaches the CG current, so the filter on vg was raised from 50 kOhm and 2 pF to 1 MOhm and 4 pF.
 
 ## Fingers written with nf ran at the wrong current
 

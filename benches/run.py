@@ -165,6 +165,15 @@ def bench_trim(corner):
     figure("offset_untrimmed_mv", 1e3 * measure(trim.DEFAULT_CODE, 0.0))
 
 
+def fixture_with_supply(source):
+    """The bench fixture with the value of its vdd source replaced."""
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    fixture, count = re.subn(r"(?m)^VSUP supply 0 \{vdd\}$", f"VSUP supply 0 {source}", fixture)
+    if count != 1:
+        raise BenchError("the fixture's supply line was not found")
+    return fixture
+
+
 def eye_deck(corner, code, name, supply_step=None):
     bits = eye.prbs7(PATTERNS * eye.PRBS7_PERIOD)
     points = eye.pwl_points(bits, BIT_PERIOD, EDGE, corner.iavg - SWING / 2, corner.iavg + SWING / 2)
@@ -173,12 +182,7 @@ def eye_deck(corner, code, name, supply_step=None):
     fixture = None
     if supply_step:
         at, step = supply_step
-        fixture = (ROOT / "benches" / "fixture.spice").read_text()
-        fixture, count = re.subn(r"(?m)^VSUP supply 0 \{vdd\}$",
-                                 f"VSUP supply 0 pwl(0 {{vdd}} {at:g} {{vdd}} {at + EDGE:g} {{vdd+{step:g}}})",
-                                 fixture)
-        if count != 1:
-            raise BenchError("the fixture's supply line was not found")
+        fixture = fixture_with_supply(f"pwl(0 {{vdd}} {at:g} {{vdd}} {at + EDGE:g} {{vdd+{step:g}}})")
     body = "\n".join([
         f"IPD 0 pda pwl({pwl})",
         control(f"tran 2p {stop:g} 0 10p",
@@ -346,10 +350,7 @@ def bench_op(corner):
 def bench_supply(corner):
     result = run_trim(corner)
     log("differential output per volt of supply, 1 MHz to 1 GHz")
-    fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    fixture, count = re.subn(r"(?m)^VSUP supply 0 \{vdd\}$", "VSUP supply 0 dc {vdd} ac 1", fixture)
-    if count != 1:
-        raise BenchError("the fixture's supply line was not found")
+    fixture = fixture_with_supply("dc {vdd} ac 1")
     body = "\n".join([
         f"IPD 0 pda dc {corner.iavg:.6g}",
         control("ac dec 40 1e6 1e9",

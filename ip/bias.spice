@@ -19,19 +19,25 @@ XMN3 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 
 * CG gate stack, one CG finger on a 16x res_high_po
 XMPG vgx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=15 $ 37.5 uA, uncascoded for headroom at ss_cold
-XMG vgx vgx ng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMCGI at its current density
+XMG vgx vgx ng vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.25 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ one finger of XMCGI at its current density
 XRG1 ng ng1 vss sky130_fd_pr__res_high_po w=1.41 l=10.372 $ four units in series, the sink's four in parallel
 XRG2 ng1 ng2 vss sky130_fd_pr__res_high_po w=1.41 l=10.372
 XRG3 ng2 ng3 vss sky130_fd_pr__res_high_po w=1.41 l=10.372
 XRG4 ng3 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.372
-XRVG vgx vg vss sky130_fd_pr__res_high_po w=0.35 l=1002.163 $ 1 MOhm with the frontend's 4 pF, so bias noise stays below the replica's corner
+XRVG vgx vg vss sky130_fd_pr__res_high_po w=0.35 l=1002.163 $ 1 MOhm
+XCVG vg vss sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, a 40 kHz pole on vg, so bias noise stays below the replica's corner
 
 * tail reference, V_DS copied through a pair finger at vref
-XMPT1 npt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=20 $ 50 uA
-XMPT2 tx vcp npt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=20 $ cascode
+XMPT1 npt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=24 $ 60 uA, 50 uA for the pair finger and 10 uA for the level shift
+XMPT2 tx vcp npt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=24 $ cascode
 XMTP tx vref stx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of XM1
-XMTX stx tx vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ one finger of XMT1
-XRVT tx vtail vss sky130_fd_pr__res_high_po w=0.35 l=199.675 $ 200 kOhm
+XMTX stx gt vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ one finger of XMT1
+XRVT gt vtail vss sky130_fd_pr__res_high_po w=0.35 l=199.675 $ 200 kOhm
+
+* level shift, tx sits 0.3 V above the tail gate so XMTP stays saturated when vref is high (ff_cold)
+XRTS tx gt vss sky130_fd_pr__res_high_po w=0.35 l=28.986 $ 30 kOhm
+XCTS tx gt sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF bypass, keeps the loop one-pole above 5 MHz
+XMTS gt ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, half of XMR1
 XCVT vtail vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, 0.8 MHz
 
 * follower sink reference

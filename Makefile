@@ -7,7 +7,7 @@ TYPICAL := trim eye bw zin noise power
 
 # Python packages that the benches and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest gdstk
 
 # Main job: the whole circuit at the typical corner
 typical: setup
@@ -38,6 +38,16 @@ corners:
 		signoff sim signoff/piarxtia.toml $(BENCH) --corner $$corner || exit 1; \
 	done
 
+# Benches at the crossings of the corners and the trim over mismatch, outside CI,
+# for example make crossings CROSSINGS_FLAGS="--jobs 2 --schematic"
+.PHONY: crossings mismatch
+
+crossings: setup
+	$(PYTHON) tools/crossings.py $(CROSSINGS_FLAGS)
+
+mismatch: setup
+	$(PYTHON) tools/mismatch.py $(MISMATCH_FLAGS)
+
 # Generated design data
 gmid:
 	$(PYTHON) tools/gmid.py generate
@@ -48,6 +58,17 @@ sizing:
 plots: setup
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
+
+# Drawn cells, which sign-off reads, and their plot
+.PHONY: layout layout-plots
+signoff: layout
+
+layout: setup
+	$(PYTHON) layout/core.py
+
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/frontend.gds doc/plots/frontend_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/postamp.gds doc/plots/postamp_layout.png
 
 clean:
 	rm -rf build .pytest_cache

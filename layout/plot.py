@@ -1,0 +1,22 @@
+# piarxtia layout plot
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layer_props = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+if not os.path.exists(gds):
+    sys.exit(f"error: {gds} is missing, run make layout first")
+
+# Show every level with the kit's colours
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(layer_props)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 640, 800)
+print(f"wrote {png}, {os.path.getsize(png) // 1024} kB")

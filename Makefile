@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest gdstk
 
 # Main job: the whole circuit at the typical corner
-typical: setup
+typical: setup layout
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/piarxtia.toml $$bench --corner tt || exit 1; \
 	done
@@ -32,7 +32,7 @@ pending:
 	@cat signoff/pending
 
 # One bench at every corner, for example make corners BENCH=bw
-corners:
+corners: layout
 	@test -n "$(BENCH)" || { echo "usage: make corners BENCH=name"; exit 2; }
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim signoff/piarxtia.toml $(BENCH) --corner $$corner || exit 1; \
@@ -55,8 +55,10 @@ gmid:
 sizing:
 	$(PYTHON) tools/sizing.py
 
-plots: setup
+plots: setup layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	signoff extract signoff/frontend.toml frontend
+	signoff extract signoff/postamp.toml postamp
 	$(PYTHON) tools/plots.py
 
 # Drawn cells, which sign-off reads, and their plot

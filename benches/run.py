@@ -21,12 +21,34 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.8
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
-# Devices of the signal path, by their names in `show`, and which of them are sinks and tails
-SIGNAL_PATH = ("xfe.xmcgi", "xfe.xmcgr", "xpa.xm1", "xpa.xm2", "xpa.xmt1", "xpa.xmt2",
-               "xbuf.xmf1", "xbuf.xmf2", "xbuf.xmk1", "xbuf.xmk2")
+# Devices of the signal path by their schematic names, each found by its cell, gate and channel nets,
+# so that the fingers of a drawn cell's extracted netlist are found too
+SIGNAL_PATH = {
+    "xfe.xmcgi": ("xfe", "vg", {"in", "vcg"}),
+    "xfe.xmcgr": ("xfe", "vg", {"srep", "vrep"}),
+    "xpa.xm1": ("xpa", "vcg", {"vdn", "s1"}),
+    "xpa.xm2": ("xpa", "vref", {"vdp", "s2"}),
+    "xpa.xmt1": ("xpa", "vtail", {"s1", "vss"}),
+    "xpa.xmt2": ("xpa", "vtail", {"s2", "vss"}),
+    "xbuf.xmf1": ("xbuf", "vdp", {"vdd", "outp"}),
+    "xbuf.xmf2": ("xbuf", "vdn", {"vdd", "outn"}),
+    "xbuf.xmk1": ("xbuf", "vsf", {"outp", "vss"}),
+    "xbuf.xmk2": ("xbuf", "vsf", {"outn", "vss"}),
+}
 SINKS = ("xpa.xmt1", "xpa.xmt2", "xbuf.xmk1", "xbuf.xmk2")
-# Devices with no current at the operating point, left out of the saturation check
-SWITCHES = re.compile(r"xfe\.xmsw")
+# Trim switches sit in triode by design, so the saturation check leaves them out
+SWITCH_GATE = re.compile(r"trim\d")
+# Bias devices below this current are left out of the bias margin
+CARRYING = 100e-9
+# Codes that a part reading low at code 8 can be trimmed to
+TOP_CODES = (13, 14, 15)
+SUPPLY_FIGURES = ("supply_gain", "supply_1meg", "supply_100meg", "supply_1g")
+
+# Offset contributors: kit matching constants by their names in models_global.spice, and the steps
+MISMATCH_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+MISMATCH_RES = {"rbody": "sw_mm_sky130_fd_pr__res_high_po", "rhead": "sw_mm_sky130_fd_pr__res_generic_po_head"}
+MOS_STEP = 1e-3
+RES_STEP = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -152,17 +174,206 @@ def photodiode(corner):
 
 
 def bench_trim(corner):
-    result = run_trim(corner)
+    # A part that the trim refuses leaves the tester at the default code, so it is measured there
+    try:
+        result = run_trim(corner)
+        code, tz_default27, accepted = result.code, result.tz_default_dbohm, 1
+    except trim.TrimError as refusal:
+        log(f"the trim refused the part, which keeps code {trim.DEFAULT_CODE}: {refusal}")
+        code, accepted = trim.DEFAULT_CODE, 0
+        tz_default27 = trim.dbohm(trim.transimpedance(
+            lambda code, current: dc_reading(corner, code, current, True), trim.DEFAULT_CODE))
     log(f"transimpedance at the corner ({corner.name})")
 
     def measure(code, current):
         return dc_reading(corner, code, current, False)
 
-    figure("code", result.code)
-    figure("tz_default27_dbohm", result.tz_default_dbohm)
-    figure("tz_trimmed_dbohm", trim.dbohm(trim.transimpedance(measure, result.code)))
-    figure("tz_untrimmed_dbohm", trim.dbohm(trim.transimpedance(measure, trim.DEFAULT_CODE)))
-    figure("offset_untrimmed_mv", 1e3 * measure(trim.DEFAULT_CODE, 0.0))
+    figure("trim_accepted", accepted)
+    figure("code", code)
+    figure("tz_default27_dbohm", tz_default27)
+    figure("tz_trimmed_dbohm", trim.dbohm(trim.transimpedance(measure, code)))
+    untrimmed = trim.transimpedance(measure, trim.DEFAULT_CODE)
+    figure("tz_untrimmed_dbohm", trim.dbohm(untrimmed))
+    offset = measure(trim.DEFAULT_CODE, 0.0)
+    figure("offset_untrimmed_mv", 1e3 * offset)
+    figure("offset_untrimmed_ua", 1e6 * offset / untrimmed)
+    offset_contributors(corner, untrimmed)
+
+
+def flat_devices(corner):
+    """Every kit device under XDUT as (path, model, nets, parameters, m), with the nets named in its own cell."""
+    subcircuits = {}
+    for path in (corner.netlist, ROOT / "ip" / "piarxtia.spice"):
+        current = None
+        for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+            fields = line.split("$")[0].split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            word = fields[0].lower()
+            if word == ".subckt":
+                # Keep the first definition of a subcircuit, as ngspice does
+                name = fields[1].lower()
+                current = [] if name in subcircuits else subcircuits.setdefault(name, [])
+            elif word == ".ends":
+                current = None
+            elif current is not None and word.startswith("x"):
+                current.append([field.lower() for field in fields])
+
+    found = []
+
+    def expand(name, prefix, mult, depth):
+        if depth > 10:
+            raise BenchError(f"subcircuit {name} nests too deep")
+        for fields in subcircuits[name]:
+            params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            words = [field for field in fields[1:] if "=" not in field]
+            here = mult * spice_number(params.get("m", "1"))
+            if words[-1] in subcircuits:
+                expand(words[-1], f"{prefix}.{fields[0]}", here, depth + 1)
+            elif words[-1].startswith("sky130_fd_pr__"):
+                found.append((f"{prefix}.{fields[0]}", words[-1], words[:-1], params, here))
+
+    if "piarxtia" not in subcircuits:
+        raise BenchError("no subcircuit piarxtia in the netlists")
+    expand("piarxtia", "xdut", 1.0, 0)
+    return found
+
+
+def kit_devices(corner):
+    """Every MOS and res_high_po under XDUT as {ngspice name: (kind, model, w, l, m, group)}.
+
+    A group holds the parallel fingers of one device: the same cell, model and nets.
+    """
+    found = {}
+    for path, model, words, params, mult in flat_devices(corner):
+        size = [spice_number(params.get(key, "1")) for key in ("w", "l")]
+        cell = path.split(".")[1]
+        if model in MISMATCH_MOS:
+            group = (cell, words[1], frozenset((words[0], words[2])))
+            found[f"m.{path}.m{model}"] = ("mos", model, *size, mult, group)
+        elif model == "sky130_fd_pr__res_high_po":
+            for part in ("rbody", "rhead"):
+                found[f"r.{path}.{part}"] = (part, model, *size, mult, (cell, frozenset(words[:2])))
+        elif fixed := re.fullmatch(r"sky130_fd_pr__res_high_po_(\d)p(\d\d)", model):
+            # Extracted resistors take the kit's fixed-width wrappers, whose resistor is x0
+            width = float(f"{fixed.group(1)}.{fixed.group(2)}")
+            for part in ("rbody", "rhead"):
+                found[f"r.{path}.x0.{part}"] = (part, model, width, size[1], mult, (cell, frozenset(words[:2])))
+    if not any(kind == "mos" for kind, *_ in found.values()):
+        raise BenchError("offset: no MOS devices found under xdut")
+    return found
+
+
+def mos_nets(corner):
+    """{device as `show` names it: (cell, gate net, channel nets)} for every MOS under XDUT."""
+    nets = {}
+    for path, model, words, _, _ in flat_devices(corner):
+        if re.fullmatch(r"sky130_fd_pr__[np]fet\w*", model):
+            parts = path.split(".")[1:3]
+            nets[".".join(parts)] = (parts[0], words[1], {words[0], words[2]})
+    return nets
+
+
+def matching_constants(corner):
+    match = re.search(r"(?m)^\.include\s+(\S*models_global\.spice)\s*$", corner.header)
+    if not match:
+        raise BenchError("offset: the corner header includes no models_global.spice")
+    text = Path(match.group(1)).read_text()
+    constants = {}
+    for name in [f"sw_mm_vth0_{model}" for model in MISMATCH_MOS] + list(MISMATCH_RES.values()):
+        found = re.search(rf"(?m)^\+\s*{name}\s*=\s*([-+.\deE]+)", text)
+        if not found:
+            raise BenchError(f"offset: {name} is not in {match.group(1)}")
+        constants[name] = float(found.group(1))
+    return constants
+
+
+def sigma_of(device, constants):
+    """One sigma of a device's mismatch: threshold in V for a MOS, relative value for a resistor part."""
+    kind, model, w, l, *_ = device
+    # The kit draws once for an instance and leaves its m out, which the mismatch samples confirm
+    if kind == "rbody":
+        return constants[MISMATCH_RES[kind]] / math.sqrt(w * l)
+    if kind == "rhead":
+        return constants[MISMATCH_RES[kind]] / math.sqrt(w)
+    sigma = constants[f"sw_mm_vth0_{model}"] / math.sqrt(w * l)
+    # The plain nfet_01v8 scales its whole delvto, the draw included, by these size terms
+    if model == "sky130_fd_pr__nfet_01v8":
+        sigma *= (0.064 / l + 0.992) * (0.245 / w + 0.965) * (0.056 / (w * l) + 0.999)
+    return sigma
+
+
+def offset_contributors(corner, ohm):
+    """Log the largest input-referred offset contributors at the default code in the dark."""
+    if os.environ.get("SIGNOFF_SEED"):
+        log("offset contributors: left to the run without mismatch")
+        return
+    devices = kit_devices(corner)
+    constants = matching_constants(corner)
+    keys = {name: f"k{index}" for index, name in enumerate(devices)}
+
+    # Start every stepped .op from the nominal node voltages, because each .op from zero takes ten times longer
+    _, output = corner.ngspice(corner.deck("\n".join(["IPD 0 pda dc 0", control("op", "print all")]),
+                                           trim.DEFAULT_CODE), "offset_nodes")
+    nodes = re.findall(r"(?m)^([^\s#=]+) = (\S+)$", output)
+    if not nodes:
+        raise BenchError("offset: .op printed no node voltage")
+    nodeset = ".nodeset " + " ".join(f"v({node})={spice_number(value):.9g}" for node, value in nodes)
+
+    # Step each parameter once from the same operating point and restore it
+    commands = ["op", "let vdiff = v(outp) - v(outn)", 'echo "r_base = $&vdiff"']
+    for name, key in keys.items():
+        parameter = "delvto" if devices[name][0] == "mos" else "resistance"
+        stepped = f"base + {MOS_STEP:g}" if parameter == "delvto" else f"base * {1 + RES_STEP:g}"
+        commands += [
+            f"let base = @{name}[{parameter}]",
+            f"let stepped = {stepped}",
+            "set restore = $&base",
+            f"alter @{name}[{parameter}] = $&stepped",
+            "op",
+            "let vdiff = v(outp) - v(outn)",
+            f'echo "r_{key} = $&vdiff"',
+            f"alter @{name}[{parameter}] = $restore",
+        ]
+    # Tighten the tolerances for this deck alone, because a step moves the output by microvolts
+    body = "\n".join(["IPD 0 pda dc 0", ".option reltol=1e-7 vntol=1e-10 abstol=1e-15", nodeset, control(*commands)])
+    values, _ = corner.ngspice(corner.deck(body, trim.DEFAULT_CODE), "offset_steps")
+    base = expect(values, ["base"], "offset")[0]
+    steps = expect(values, list(keys.values()), "offset")
+
+    # Add up the parts of each resistor and the fingers of each device
+    variance, members, fingers = {}, {}, 0.0
+    for (name, device), stepped in zip(devices.items(), steps):
+        step = MOS_STEP if device[0] == "mos" else RES_STEP
+        volts = (stepped - base) / step * sigma_of(device, constants)
+        group = device[5]
+        variance[group] = variance.get(group, 0.0) + volts ** 2
+        members.setdefault(group, set()).add(re.sub(r"^[mr]\.xdut\.|\.m?sky130\w*$|(\.x0)?\.r(body|head)$", "", name))
+        fingers += volts ** 2 / device[4]
+    total = math.sqrt(sum(variance.values()))
+    if not total > 0:
+        raise BenchError("offset: no parameter step moved the output")
+
+    schematic = schematic_names(corner)
+
+    def label(group):
+        names = sorted(members[group])
+        known = {schematic.get(name, name) for name in names}
+        if len(names) == 1:
+            return known.pop()
+        if len(known) == 1:
+            return f"{known.pop()} ({len(names)} fingers)"
+        nets = "-".join(sorted(group[-1])) + (f" gate {group[1]}" if len(group) == 3 else "")
+        return f"{names[0]} ({len(names)} fingers, {nets})"
+
+    log("input-referred offset by device at code 8 in the dark, 1 sigma: the output step of a "
+        f"{MOS_STEP * 1e3:g} mV delvto or {RES_STEP * 100:g} % resistance step in .op, times the sigma "
+        "that the kit draws for the instance")
+    for group, power in sorted(variance.items(), key=lambda item: -item[1])[:10]:
+        log(f"  {label(group):36s} {1e6 * math.sqrt(power) / ohm:7.3f} uA  {1e3 * math.sqrt(power):7.3f} mV  "
+            f"{100 * power / total ** 2:5.1f} %")
+    log(f"  {'total':36s} {1e6 * total / ohm:7.3f} uA  {1e3 * total:7.3f} mV  (3 sigma {3e6 * total / ohm:.2f} uA)")
+    log(f"  with a draw for each of an instance's m fingers, as on silicon: {1e6 * math.sqrt(fingers) / ohm:.3f} uA")
 
 
 def fixture_with_supply(source):
@@ -253,17 +464,52 @@ def bench_noise(corner):
         "print all",
     ], ["inoise", "onoise"])
     figure("irn_ua", inoise * 1e6)
-    noise_summary(output, onoise, inoise)
+    noise_summary(output, onoise, inoise, schematic_names(corner))
 
 
-def noise_summary(output, onoise, inoise):
-    """Print each device's share of the output noise, referred to the input."""
+def device_key(cell, model, words):
+    """What identifies a device across the schematic and the extracted netlist: cell, kind and nets."""
+    if re.fullmatch(r"sky130_fd_pr__[np]fet\w*", model):
+        return cell, model, words[1], frozenset((words[0], words[2]))
+    if model.startswith("sky130_fd_pr__res_high_po"):
+        return cell, "res_high_po", frozenset(words[:2])
+    return None
+
+
+def schematic_names(corner):
+    """{device path as ngspice names it, less xdut: schematic name} for every finger of a drawn cell."""
+    schematic = {}
+    for instance, cell in (("xfe", "frontend"), ("xpa", "postamp")):
+        inside = False
+        for line in (ROOT / "ip" / f"{cell}.spice").read_text().splitlines():
+            fields = line.split("$")[0].lower().split()
+            if fields[:1] == [".subckt"]:
+                inside = fields[1] == cell
+            elif inside and fields and fields[0].startswith("x"):
+                words = [field for field in fields[1:] if "=" not in field]
+                key = device_key(instance, words[-1], words[:-1])
+                if key:
+                    schematic[key] = f"{instance}.{fields[0]}"
+    names = {}
+    for path, model, words, _, _ in flat_devices(corner):
+        cell = path.split(".")[1]
+        key = device_key(cell, model, words)
+        if cell in ("xfe", "xpa") and key in schematic:
+            names[path.split(".", 1)[1]] = schematic[key]
+    return names
+
+
+def noise_summary(output, onoise, inoise, names):
+    """Print each device's share of the output noise, referred to the input, with the fingers of a device summed."""
     shares = {}
     for match in re.finditer(r"(?m)^onoise_total[._](\S+?) = (\S+)$", output):
         name = match.group(1)
         if re.search(r"\.(id|1overf|rg|rd|rs|igs|igd|igb)$|_thermal$|_flicker$", name):
             continue
         device = re.sub(r"^[mr]\.xdut\.|\.msky130\w*$|\.rbody$|\.rhead$", "", name)
+        # Extracted resistors are the kit's fixed-width wrappers around x0
+        device = re.sub(r"\.x0$", "", device)
+        device = names.get(device, device)
         shares[device] = shares.get(device, 0.0) + float(match.group(2)) ** 2
     if not shares:
         raise BenchError("noise: no per-device contributions in the ngspice output")
@@ -273,7 +519,7 @@ def noise_summary(output, onoise, inoise):
         log(f"  {device:24s} {power * scale * 1e12:8.4f}  {100 * power / onoise ** 2:5.1f} %")
 
 
-def operating_point(corner, code, tag):
+def operating_point(corner, code, tag, table=True):
     body = "\n".join([
         "IPD 0 pda dc 0",
         control("op",
@@ -286,17 +532,49 @@ def operating_point(corner, code, tag):
     ])
     values, output = corner.ngspice(corner.deck(body, code), f"op_{tag}")
     devices = show_table(output)
-    path = {name: devices[name] for name in devices if name in SIGNAL_PATH}
-    if len(path) != len(SIGNAL_PATH):
-        raise BenchError(f"op: found {len(path)} of the {len(SIGNAL_PATH)} signal-path devices")
-    margins = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in path.items()}
+    nets = mos_nets(corner)
+    missing = [name for name in devices if name not in nets]
+    if missing:
+        raise BenchError(f"op: no nets in the netlist for {', '.join(missing[:5])}")
+
+    # Worst finger of each signal-path device
+    margins, fingers = {}, {}
+    for name, v in devices.items():
+        for role, signature in SIGNAL_PATH.items():
+            if nets[name] == signature and (role not in margins or abs(v["vds"]) - abs(v["vdsat"]) < margins[role]):
+                margins[role], fingers[role] = abs(v["vds"]) - abs(v["vdsat"]), name
+    if len(margins) != len(SIGNAL_PATH):
+        raise BenchError(f"op: found {len(margins)} of the {len(SIGNAL_PATH)} signal-path devices")
     sinks = {name: margins[name] for name in margins if name in SINKS}
+
+    def which(role):
+        return role if fingers[role] == role else f"{role} ({fingers[role]})"
+
     worst = min(margins, key=margins.get)
-    log(f"code {code}: tightest signal-path device {worst} at {margins[worst]:.3f} V")
-    for name, v in sorted(devices.items()):
-        if not SWITCHES.search(name):
-            log(f"  {name:18s} id {v['id'] * 1e6:8.2f} uA  vgs {v['vgs']:6.3f}  vds {v['vds']:6.3f}  "
-                f"vdsat {v['vdsat']:6.3f}  margin {abs(v['vds']) - abs(v['vdsat']):6.3f}")
+    log(f"code {code}: tightest signal-path device {which(worst)} at {margins[worst]:.3f} V")
+    tightest_sink = min(sinks, key=sinks.get)
+    log(f"code {code}: tightest tail or follower sink {which(tightest_sink)} at {sinks[tightest_sink]:.3f} V")
+
+    # Bias devices that carry current
+    bias = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in devices.items()
+            if name.startswith("xbias.") and abs(v["id"]) > CARRYING}
+    if not bias:
+        raise BenchError(f"op: no bias device carries more than {CARRYING * 1e9:g} nA")
+    worst_bias = min(bias, key=bias.get)
+    log(f"code {code}: tightest bias device {worst_bias} at {bias[worst_bias]:.3f} V")
+
+    # Saturation of every device that carries current
+    switches = {name for name in devices if SWITCH_GATE.fullmatch(nets[name][1])}
+    out = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in devices.items()
+           if name not in switches and abs(v["id"]) > CARRYING and abs(v["vds"]) < abs(v["vdsat"])}
+    listed = ", ".join(f"{name} {margin:.3f} V" for name, margin in sorted(out.items(), key=lambda item: item[1]))
+    log(f"code {code}: out of saturation: {listed or 'none'}")
+
+    if table:
+        for name, v in sorted(devices.items()):
+            if name not in switches:
+                log(f"  {name:18s} id {v['id'] * 1e6:8.2f} uA  vgs {v['vgs']:6.3f}  vds {v['vds']:6.3f}  "
+                    f"vdsat {v['vdsat']:6.3f}  margin {abs(v['vds']) - abs(v['vdsat']):6.3f}")
     vin, headroom, mirror = expect(values, ["vin", "ibias_headroom", "mirror_margin"], "op")
     return {
         "vin_v": vin,
@@ -306,6 +584,7 @@ def operating_point(corner, code, tag):
         "sink_margin_v": min(sinks.values()),
         "vgs_max_v": max(abs(v["vgs"]) for v in devices.values()),
         "vds_max_v": max(abs(v["vds"]) for v in devices.values()),
+        "bias_margin_v": bias[worst_bias],
     }
 
 
@@ -340,11 +619,17 @@ def bench_op(corner):
     log(f"operating point at the default code and at the trimmed code {result.code}")
     default = operating_point(corner, trim.DEFAULT_CODE, "default")
     trimmed = operating_point(corner, result.code, "trimmed")
+    log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
+    top = {code: operating_point(corner, code, f"code{code}", table=False) for code in TOP_CODES}
     figure("code", result.code)
     for name, value in trimmed.items():
         figure(name, value)
     for name, value in default.items():
         figure(f"{name}_default", value)
+    for code, values in top.items():
+        figure(f"sink_margin_code{code}_v", values["sink_margin_v"])
+    figure("sink_margin_top_v", min(values["sink_margin_v"] for values in top.values()))
+
 
 
 def bench_supply(corner):
@@ -356,10 +641,14 @@ def bench_supply(corner):
         control("ac dec 40 1e6 1e9",
                 "let gain = db((v(outp) - v(outn)) / v(vdd))",
                 "meas ac supply_gain max gain",
-                'echo "r_supply_gain = $&supply_gain"'),
+                "meas ac supply_1meg find gain at=1e6",
+                "meas ac supply_100meg find gain at=1e8",
+                "meas ac supply_1g find gain at=1e9",
+                *(f'echo "r_{name} = $&{name}"' for name in SUPPLY_FIGURES)),
     ])
     values, _ = corner.ngspice(corner.deck(body, result.code, fixture=fixture), "supply_ac")
-    figure("supply_gain_db", expect(values, ["supply_gain"], "supply")[0])
+    for name, value in zip(SUPPLY_FIGURES, expect(values, SUPPLY_FIGURES, "supply")):
+        figure(f"{name}_db", value)
     log("eye with a 10 mV step on vdd at 150 ns")
     opening = eye_deck(corner, result.code, "supply_eye", supply_step=(150e-9, 0.01))
     figure("eye_step_mv", opening.opening * 1e3)

@@ -5,7 +5,7 @@
 XMR1 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ V_GS 0.69 V puts the pin 1 V below vdd at tt
 XMR2 ibias vcn nr1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XRCN vdd vcn vss sky130_fd_pr__res_high_po w=0.35 l=59.24 $ 60 kOhm, no loop, so nothing to start
-XMCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcn 1.05 V holds XMR1 0.24 V in V_DS
+XMCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcn splits the room under ibias between XMR1 and XMR2, at least 0.06 V past V_dsat each over the corners and crossings
 
 * nmos copy into the pfet reference
 XMN1 nn1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of XMR1

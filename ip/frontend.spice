@@ -2,7 +2,7 @@
 .subckt frontend in vcg vrep vg trim3 trim2 trim1 trim0 vdd vss
 
 * input stage
-XMCGI vcg vg in vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.25 ad=1.6 as=1.6 pd=6.08 ps=6.08 m=16 $ 0.6 mA at gm/ID 15.5, gm ro 20, V_GS 0.80 V leaves vg headroom at ss_cold
+XMCGI vcg vg in vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.25 ad=1.6 as=1.6 pd=6.08 ps=6.08 m=16 $ 0.6 mA at gm/ID 15, 0.25 um for gm ro near 58, so the load adds little to Zin when hot at low V_DS
 XRSKI in vss vss sky130_fd_pr__res_high_po w=1.41 l=10.372 m=4 $ sink 667 Ohm: 4kT/R is a sixth of an nfet sink's noise at this headroom
 XRFIXI vdd vcg vss sky130_fd_pr__res_high_po w=1.41 l=8.861 m=2 $ fixed leg 2 Rmin = 1.16 kOhm, two units so input and replica legs interleave
 

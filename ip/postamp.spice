@@ -10,7 +10,7 @@ XRL1 vdd vdn vss sky130_fd_pr__res_high_po w=2.85 l=5.442 m=2 $ 382 Ohm in two u
 XRL2 vdd vdp vss sky130_fd_pr__res_high_po w=2.85 l=5.442 m=2 $ matched to XRL1
 
 * tails, one long device a side
-XMT1 s1 vtail vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58 m=16 $ V_dsat 0.14 V at ss_hot, 0.24 V of V_DS at ss_cold
+XMT1 s1 vtail vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58 m=16 $ V_dsat 0.14 V at ss_hot, 0.3 V of V_DS at ss_cold
 XMT2 s2 vtail vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=18.58 ps=18.58 m=16 $ matched to XMT1
 
 .ends postamp

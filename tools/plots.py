@@ -22,6 +22,8 @@ from piarxtia import eye  # noqa: E402
 FOLDER = ROOT / "build" / "plots"
 PLOTS = ROOT / "doc" / "plots"
 LEAVES = ("bias", "frontend", "reffilter", "postamp", "buffer")
+# Drawn leaves, taken from the netlists that `signoff extract` writes
+DRAWN = ("frontend", "postamp")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 INCLUDES = [
     "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
@@ -47,7 +49,12 @@ def typical_corner(iavg):
     (settings / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                                          "set numdgt=10\nset ngbehavior=hsa\n")
     cells = FOLDER / "cells.spice"
-    cells.write_text("\n".join((ROOT / "ip" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    sources = [ROOT / "build" / "extracted" / f"{leaf}.spice" if leaf in DRAWN else ROOT / "ip" / f"{leaf}.spice"
+               for leaf in LEAVES]
+    missing = [str(path.relative_to(ROOT)) for path in sources if not path.exists()]
+    if missing:
+        raise SystemExit(f"error: {', '.join(missing)} missing, run signoff extract first")
+    cells.write_text("\n".join(path.read_text() for path in sources))
     os.environ.update(SIGNOFF_CORNER="tt", SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
                       SIGNOFF_DIR=str(FOLDER), SIGNOFF_IAVG=f"{iavg:g}", SPICE_USERINIT_DIR=str(settings))
     return run.Corner()
@@ -88,7 +95,7 @@ def main():
         axis.semilogx(frequency, tz, label=f"{iavg * 1e6:g} uA average")
     axis.axhline(57, color="grey", linestyle=":", linewidth=1)
     axis.set(xlabel="Frequency (Hz)", ylabel="Transimpedance (dBOhm)", ylim=(30, 65),
-             title=f"Differential transimpedance, tt, code {code}, schematic")
+             title=f"Differential transimpedance, tt, code {code}, extracted core")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
     figure.tight_layout()
@@ -107,7 +114,7 @@ def main():
     axis.plot(phase * 1e12, trace, ",", color="tab:blue")
     axis.axvline(run.BIT_PERIOD * 1e12, color="grey", linestyle=":", linewidth=1)
     axis.set(xlabel="Time in two bits (ps)", ylabel="outp - outn (mV)",
-             title=f"1 Gb/s PRBS7, 20 uA pp, tt, opening {opening.opening * 1e3:.1f} mV, schematic")
+             title=f"1 Gb/s PRBS7, 20 uA pp, tt, opening {opening.opening * 1e3:.1f} mV, extracted core")
     figure.tight_layout()
     figure.savefig(PLOTS / "eye.png", dpi=100)
     plt.close(figure)
@@ -118,7 +125,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.loglog(frequency, density * 1e12)
     axis.set(xlabel="Frequency (Hz)", ylabel="Input noise (pA/sqrt(Hz))",
-             title=f"Input-referred noise density, tt, code {code}, schematic")
+             title=f"Input-referred noise density, tt, code {code}, extracted core")
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(PLOTS / "noise.png", dpi=100)

@@ -15,12 +15,12 @@ SHEET = ROOT / "doc" / "sizing.md"
 
 # block, instance, device, L, table V_DS, V_SB, I_D, target (kind, value), drawn W, role
 DEVICES = [
-    ("frontend", "XMCGI", "nfet_01v8", 0.15, 0.9, 0.45, 600e-6, ("gm_id", 15.5), 80, "common-gate input"),
+    ("frontend", "XMCGI", "nfet_01v8", 0.25, 0.9, 0.45, 600e-6, ("gm_id", 15.5), 88, "common-gate input"),
     ("postamp", "XM1", "nfet_01v8_lvt", 0.15, 0.9, 0.45, 800e-6, ("gm_id", 15), 64, "pair"),
     ("postamp", "XMT1", "nfet_01v8", 0.5, 0.45, 0.0, 800e-6, ("vdsat", 0.103), 288, "tail"),
     ("buffer", "XMF1", "nfet_01v8_lvt", 0.15, 0.9, 0.8, 500e-6, ("gm_id", 15), 40, "follower"),
     ("buffer", "XMK1", "nfet_01v8", 0.5, 0.9, 0.0, 500e-6, ("vdsat", 0.13), 90, "follower sink"),
-    ("bias", "XMG", "nfet_01v8", 0.15, 0.9, 0.45, 37.5e-6, ("gm_id", 15.5), 5, "CG copy, one finger"),
+    ("bias", "XMG", "nfet_01v8", 0.25, 0.9, 0.45, 37.5e-6, ("gm_id", 15.5), 5.5, "CG copy, one finger"),
     ("bias", "XMR1", "nfet_01v8", 2, 0.45, 0.0, 20e-6, ("vdsat", 0.14), 16, "reference"),
     ("bias", "XMP1", "pfet_01v8", 0.5, 0.45, 0.0, 20e-6, ("vdsat", 0.14), 16, "pfet reference"),
 ]

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut of piarxtia was brought up on the schematic, with its cause and the fix that went into the circuit. Figures are from ngspice on the schematic at the corner named.
+Each entry is a failure met while piarxtia was designed, with its cause and the fix that went into the circuit or the layout. Figures are from ngspice on the schematic, or on the extracted core where the entry says so, at the corner named. The later entries come from runs at the crossings of the corners (doc/crossings.md) and from drawing the core.
 
 ## Long pfets starve the bias at ss_cold
 
@@ -37,3 +37,35 @@ With code 8 at 60.5 dBOhm at tt, the ss process read 62.2 dBOhm at code 8 and 27
 ## Supply coupling is smaller but not zero
 
 With the reference capacitor returned to vdd, vref follows vdd fully above 320 kHz, but vcg follows it only by a factor of 0.92, because the CG device's output resistance is about ten times the load. The differential output moves by about -23 dB per volt of supply at 1 MHz, rising to -5.6 dB at 1 GHz where the vcg node's own capacitance to vss takes over. A 10 mV step on vdd during the eye costs 0.7 mV of opening at tt (18.9 mV against 19.6 mV). This is accepted for the first cut. Splitting the reference capacitor between vdd and vss in the ratio of vcg's tracking would cut the low-frequency part.
+
+## Bandwidth at the slow crossing with drawn loads
+
+At ss, 125 C, 1.62 V with low resistors, the trim picks code 13, and the first cut gave 753 MHz on the schematic and 672 MHz once vcg carried the 40 fF that a layout adds. The sign-off corners pair ss with high resistors (code 3), so CI never ran slow devices at a high code. Two causes added up. The open trim branches hung about 60 fF on vcg, because their switches were sized for 2 % of their branch (8 um fingers), and nothing in the post-amplifier offset the vcg pole. The switches are now 3.2 um fingers (5 % of their branch), and a 0.5 pF MIM capacitor across the degeneration resistor puts a zero near the vcg pole. With the drawn-level wire loads the crossing reads 1174 MHz on the schematic, and the extracted core gives 1178 MHz there.
+
+## The tails ran out of room at the top codes
+
+At the same crossing the tails kept 0.117 V at code 13 and 0.043 V at code 15, which a part reading 56.5 to 57.5 dBOhm at code 8 would be given. The load drop grows with the code by up to 1.47 times its code-8 value. The gain was moved from the CG load into the post-amplifier: every load resistor is 0.85 times its old value (fixed leg 1.16 kOhm) and the post-amplifier load rose from 333 to 382 Ohm (gain 1.6), so code 8 still reads 59.9 dBOhm at tt. The tails now keep 0.138 V at code 15 at that crossing.
+
+## A narrower tail-reference finger starved the tails
+
+At ff_cold, vref sits high and the pair finger XMTP of the tail reference left saturation (V_DS 0.078 V against V_dsat 0.093 V). Giving it more V_GS by making it a quarter finger lowered its source by 0.1 V, so the tail copy XMTX sat 0.1 V below the real tails. At the slow crossing at code 12 the copy fell into triode (V_DS 0.069 V), the loop raised vtail, and the tails ran at 1.4 mA instead of 0.8 mA. An lvt tail copy was tried next and made it worse, because the drain of XMTP is the gate of the copy, which fell by 0.1 V. XMTP is again one exact pair finger, and a 30 kOhm level shift fed by a 10 uA sink now lifts its drain 0.3 V above the tail gate, with a 1 pF bypass across the shift so the loop keeps one dominant pole (a 2 uA step into the node settles without overshoot). XMTP keeps 0.14 V at ff_cold at code 8, and the tails carry 0.80 mA.
+
+## The input impedance grew fast and hot at low supply
+
+At ff, 125 C, 1.62 V with high resistors |Zin| reached 164 Ohm. The operating point showed gm r_o of only 9 for the CG device at its 0.55 V of V_DS, so the load term g_ds R_D (0.79) almost doubled 1/(gm + gmb). The CG device and its gate-stack copy went from 0.15 um to 0.25 um (5.5 um fingers, 88 um in all), which raises gm/g_ds at that V_DS from 14 to about 40 in the gm/ID tables, and |Zin| is 114 Ohm there on the extracted core.
+
+## Splitting the reference capacitor leaves a high-frequency residue
+
+With 47 fF of the reference capacitance moved to vss, vref follows vdd by 0.985, as vcg does between dark and 50 uA, and the differential output moves by -42 dB per volt of supply at 1 MHz at tt instead of -35 dB. At 100 MHz and 1 GHz the figure stays at about -21 dB and -2 dB, because vcg lags vdd through its own pole (3.6 degrees at 100 MHz) and no ratio of capacitors follows a phase. The zero across the degeneration raises the 1 GHz figure against the first cut (-5.6 dB). A 10 mV vdd step during the eye costs less than 0.1 mV of opening at tt.
+
+## Full-height metal on the CG columns coupled in to vcg
+
+The first frontend layout ran metal1 the full height of every source and drain column of the CG rows, which put 13 fF between in and vcg. The script now ends the source metal below the middle of the row and the drain metal above it.
+
+## Single load resistors could not be interleaved
+
+Each load was one res_high_po instance, which cannot be placed in common centroid, and splitting a drawn resistor without changing the schematic changes its value, because the head resistance does not scale with length. The fixed legs of the input and replica loads and the two post-amplifier loads are now two equal units each in the schematic (m = 2), drawn ABBA with a dummy at each end of the row.
+
+## The wide-swing reference sat near the edge at ff hot
+
+At ff, 125 C, 1.62 V with high resistors, XMR1 at the bottom of the wide-swing reference kept only 22 mV past V_dsat, because the resistor that feeds the cascode diode is high there and the diode's V_GS low. A 3 um diode lifted vcn so far that the cascode XMR2 kept only 29 mV at ss, 125 C, 1.98 V with low resistors, because both devices share the V_GS of XMR1. The diode XMCN is now 2.5 um long instead of 2 um, and every bias device keeps at least 0.059 V past V_dsat at the sign-off corners and the crossings.

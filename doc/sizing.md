@@ -5,11 +5,11 @@ Each signal-path device and each reference of the bias block is sized from the g
 
 | Block | Device | Role | Type | L (um) | I_D (uA) | Target | W for target (um) | W drawn (um) | gm/ID drawn | V_GS (V) | V_dsat (V) | gm (mS) | gm/gds | ft (GHz) | table V_DS, V_SB (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| frontend | XMCGI | common-gate input | nfet_01v8 | 0.15 | 600 | gm/ID 15.5 | 76.9 | 80 | 15.6 | 0.797 | 0.073 | 9.39 | 20.2 | 16.0 | 0.9, 0.45 |
+| frontend | XMCGI | common-gate input | nfet_01v8 | 0.25 | 600 | gm/ID 15.5 | 98.7 | 88 | 15.0 | 0.854 | 0.105 | 8.97 | 58.2 | 9.3 | 0.9, 0.45 |
 | postamp | XM1 | pair | nfet_01v8_lvt | 0.15 | 800 | gm/ID 15 | 64.4 | 64 | 15.0 | 0.714 | 0.107 | 11.98 | 16.2 | 25.6 | 0.9, 0.45 |
 | postamp | XMT1 | tail | nfet_01v8 | 0.5 | 800 | V_dsat 0.103 | 289.8 | 288 | 15.1 | 0.710 | 0.103 | 12.10 | 86.8 | 2.2 | 0.45, 0 |
 | buffer | XMF1 | follower | nfet_01v8_lvt | 0.15 | 500 | gm/ID 15 | 39.1 | 40 | 15.1 | 0.738 | 0.108 | 7.55 | 15.3 | 26.1 | 0.9, 0.8 |
 | buffer | XMK1 | follower sink | nfet_01v8 | 0.5 | 500 | V_dsat 0.13 | 93.7 | 90 | 12.1 | 0.757 | 0.132 | 6.05 | 120.0 | 3.4 | 0.9, 0 |
-| bias | XMG | CG copy, one finger | nfet_01v8 | 0.15 | 37.5 | gm/ID 15.5 | 4.8 | 5 | 15.6 | 0.797 | 0.073 | 0.59 | 20.2 | 16.0 | 0.9, 0.45 |
+| bias | XMG | CG copy, one finger | nfet_01v8 | 0.25 | 37.5 | gm/ID 15.5 | 6.2 | 5.5 | 15.0 | 0.854 | 0.105 | 0.56 | 58.2 | 9.3 | 0.9, 0.45 |
 | bias | XMR1 | reference | nfet_01v8 | 2 | 20 | V_dsat 0.14 | 15.2 | 16 | 13.3 | 0.694 | 0.137 | 0.27 | 145.7 | 0.2 | 0.45, 0 |
 | bias | XMP1 | pfet reference | pfet_01v8 | 0.5 | 20 | V_dsat 0.14 | 15.8 | 16 | 12.1 | 1.086 | 0.139 | 0.24 | 82.0 | 0.9 | 0.45, 0 |

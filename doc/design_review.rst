@@ -106,4 +106,4 @@ The first cut was then read as netlists and benches and run at crossings of the 
      - The untrimmed output offset was 58 mV at 3 sigma at tt, about 58 uA at the input.
      - low
      - The trim bench prints the offset referred to the input and logs its largest contributors, each device's output step for 1 mV of threshold or 0.1 % of resistance times the kit's sigma for that instance. Input and replica devices and loads are drawn in common centroid.
-     - offset_mismatch at tt on the extracted core: 3 sigma of 31.6 mV over 10 samples, about 31 uA at the input. The contributor log gives 10.3 uA for one sigma, led by the follower pair and the post-amplifier pair, and 7.2 uA when each finger of the schematic leaves draws its own value.
+     - offset_mismatch at tt on the extracted core: 3 sigma of 31.6 mV over 10 samples, about 31 uA at the input. The contributor log gives 10.3 uA for one sigma, led by the followers (28 % each, overstated because the schematic buffer draws one value for all eight fingers of each), then the fixed legs of the loads and the post-amplifier pair, and 7.2 uA when each finger draws its own value.

@@ -42,10 +42,10 @@ corners: layout
 # for example make crossings CROSSINGS_FLAGS="--jobs 2 --schematic"
 .PHONY: crossings mismatch
 
-crossings: setup
+crossings: setup layout
 	$(PYTHON) tools/crossings.py $(CROSSINGS_FLAGS)
 
-mismatch: setup
+mismatch: setup layout
 	$(PYTHON) tools/mismatch.py $(MISMATCH_FLAGS)
 
 # Generated design data

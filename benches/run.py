@@ -200,10 +200,10 @@ def bench_trim(corner):
     offset_contributors(corner, untrimmed)
 
 
-def flat_devices(corner):
-    """Every kit device under XDUT as (path, model, nets, parameters, m), with the nets named in its own cell."""
+def read_subcircuits(paths):
+    """{subcircuit: [instance line as lower-case fields]} for the X lines of every subcircuit in paths."""
     subcircuits = {}
-    for path in (corner.netlist, ROOT / "ip" / "piarxtia.spice"):
+    for path in paths:
         current = None
         for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
             fields = line.split("$")[0].split()
@@ -218,7 +218,12 @@ def flat_devices(corner):
                 current = None
             elif current is not None and word.startswith("x"):
                 current.append([field.lower() for field in fields])
+    return subcircuits
 
+
+def flat_devices(corner):
+    """Every kit device under XDUT as (path, model, nets, parameters, m), with the nets named in its own cell."""
+    subcircuits = read_subcircuits((corner.netlist, ROOT / "ip" / "piarxtia.spice"))
     found = []
 
     def expand(name, prefix, mult, depth):
@@ -247,18 +252,17 @@ def kit_devices(corner):
     found = {}
     for path, model, words, params, mult in flat_devices(corner):
         size = [spice_number(params.get(key, "1")) for key in ("w", "l")]
-        cell = path.split(".")[1]
+        group = device_key(path.split(".")[1], model, words)
         if model in MISMATCH_MOS:
-            group = (cell, words[1], frozenset((words[0], words[2])))
             found[f"m.{path}.m{model}"] = ("mos", model, *size, mult, group)
         elif model == "sky130_fd_pr__res_high_po":
             for part in ("rbody", "rhead"):
-                found[f"r.{path}.{part}"] = (part, model, *size, mult, (cell, frozenset(words[:2])))
+                found[f"r.{path}.{part}"] = (part, model, *size, mult, group)
         elif fixed := re.fullmatch(r"sky130_fd_pr__res_high_po_(\d)p(\d\d)", model):
             # Extracted resistors take the kit's fixed-width wrappers, whose resistor is x0
             width = float(f"{fixed.group(1)}.{fixed.group(2)}")
             for part in ("rbody", "rhead"):
-                found[f"r.{path}.x0.{part}"] = (part, model, width, size[1], mult, (cell, frozenset(words[:2])))
+                found[f"r.{path}.x0.{part}"] = (part, model, width, size[1], mult, group)
     if not any(kind == "mos" for kind, *_ in found.values()):
         raise BenchError("offset: no MOS devices found under xdut")
     return found
@@ -363,7 +367,7 @@ def offset_contributors(corner, ohm):
             return known.pop()
         if len(known) == 1:
             return f"{known.pop()} ({len(names)} fingers)"
-        nets = "-".join(sorted(group[-1])) + (f" gate {group[1]}" if len(group) == 3 else "")
+        nets = "-".join(sorted(group[-1])) + (f" gate {group[2]}" if len(group) == 4 else "")
         return f"{names[0]} ({len(names)} fingers, {nets})"
 
     log("input-referred offset by device at code 8 in the dark, 1 sigma: the output step of a "
@@ -480,16 +484,11 @@ def schematic_names(corner):
     """{device path as ngspice names it, less xdut: schematic name} for every finger of a drawn cell."""
     schematic = {}
     for instance, cell in (("xfe", "frontend"), ("xpa", "postamp")):
-        inside = False
-        for line in (ROOT / "ip" / f"{cell}.spice").read_text().splitlines():
-            fields = line.split("$")[0].lower().split()
-            if fields[:1] == [".subckt"]:
-                inside = fields[1] == cell
-            elif inside and fields and fields[0].startswith("x"):
-                words = [field for field in fields[1:] if "=" not in field]
-                key = device_key(instance, words[-1], words[:-1])
-                if key:
-                    schematic[key] = f"{instance}.{fields[0]}"
+        for fields in read_subcircuits([ROOT / "ip" / f"{cell}.spice"])[cell]:
+            words = [field for field in fields[1:] if "=" not in field]
+            key = device_key(instance, words[-1], words[:-1])
+            if key:
+                schematic[key] = f"{instance}.{fields[0]}"
     names = {}
     for path, model, words, _, _ in flat_devices(corner):
         cell = path.split(".")[1]

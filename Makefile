@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest gdstk
 
 # Main job: the whole circuit at the typical corner
-typical: setup layout
+typical: setup layout model
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/piarxtia.toml $$bench --corner tt || exit 1; \
 	done
@@ -48,6 +48,20 @@ crossings: setup layout
 mismatch: setup layout
 	$(PYTHON) tools/mismatch.py $(MISMATCH_FLAGS)
 
+# Long PRBS eyes and a bit-error estimate through the model, recorded in doc/records.md
+.PHONY: eye-long ber
+
+eye-long: setup layout model
+	$(PYTHON) tools/records.py eye-long $(RECORDS_FLAGS)
+
+ber: setup layout model
+	$(PYTHON) tools/records.py ber $(RECORDS_FLAGS)
+
+# Every figure at every corner, trimmed and at code 8, into the datasheet
+.PHONY: figures
+figures: setup layout model
+	$(PYTHON) tools/figures.py
+
 # Generated design data
 gmid:
 	$(PYTHON) tools/gmid.py generate
@@ -55,15 +69,19 @@ gmid:
 sizing:
 	$(PYTHON) tools/sizing.py
 
-plots: setup layout
+plots: setup layout model
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
-	signoff extract signoff/frontend.toml frontend
-	signoff extract signoff/postamp.toml postamp
 	$(PYTHON) tools/plots.py
 
-# Drawn cells, which sign-off reads, and their plot
-.PHONY: layout layout-plots
-signoff: layout
+# Drawn cells and the compiled model, which sign-off reads, and the layout plots
+.PHONY: layout layout-plots model
+signoff: layout model
+
+model: build/model/piarxtia.osdi
+
+build/model/piarxtia.osdi: model/piarxtia.va
+	mkdir -p build/model
+	openvaf model/piarxtia.va -o $@
 
 layout: setup
 	$(PYTHON) layout/core.py

@@ -13,10 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from piarxtia import eye, trim  # noqa: E402
 
-BIT_PERIOD = 1e-9
-EDGE = 80e-12
-SWING = 20e-6
-PATTERNS = 2
+DECKS = ROOT / "benches"
+BIT_PERIOD = eye.BIT_PERIOD
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -65,6 +63,30 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def set_parameter(text, name, value):
+    """Text with the value of its single `.param name=` line replaced."""
+    pattern = re.compile(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*\S+[ \t]*$")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the deck has {len(found)} lines `.param {name}=` where exactly one is needed")
+    return pattern.sub(lambda _: f".param {name}={value}", text)
+
+
+def place_deck(text, header, netlist, code, iavg):
+    """A bench deck made ready to run: header and netlist after its title, code and iavg set, $ROOT resolved."""
+    title, newline, body = text.partition("\n")
+    if not title.startswith("*") or not newline:
+        raise BenchError("a deck must begin with a title line")
+    if not re.search(r"(?im)^\.end\s*$", body):
+        raise BenchError("the deck has no .end line")
+    body = set_parameter(body, "code", trim.check_code(code))
+    body = set_parameter(body, "iavg", f"{iavg:.6g}")
+    body = body.replace("$ROOT/", f"{ROOT}/")
+    if "$ROOT" in body:
+        raise BenchError("the deck uses $ROOT other than as a folder")
+    return "\n".join([title, header.rstrip("\n"), f".include {netlist}", body])
+
+
 def spice_number(text):
     match = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg])?\s*", text.lower())
     if not match:
@@ -95,9 +117,9 @@ class Corner:
             raise BenchError("the corner header has no single .temp and .param vdd line to set for the trim")
         return text
 
-    def deck(self, body, code, trim_conditions=False, fixture=None):
+    def deck(self, body, code, trim_conditions=False):
         header = self.header_trim if trim_conditions else self.header
-        fixture = fixture or (ROOT / "benches" / "fixture.spice").read_text()
+        fixture = (DECKS / "fixture.spice").read_text()
         return "\n".join([
             f"* piarxtia {self.name}",
             header,
@@ -108,6 +130,21 @@ class Corner:
             body,
             ".end",
         ])
+
+    def run_deck(self, path, code, name, trim_conditions=False, iavg=None):
+        """Run a bench deck at this corner and code; return the echoed values and the output.
+
+        iavg sets the photocurrent parameter, the corner's own by default. trim_conditions
+        takes the process of the corner at the trim's temperature and supply.
+        """
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read the deck {path}: {error}") from None
+        header = self.header_trim if trim_conditions else self.header
+        deck = place_deck(text, header, self.netlist, code, self.iavg if iavg is None else iavg)
+        return self.ngspice(deck, name)
 
     def ngspice(self, text, name):
         """Run one deck, and return the "name = value" lines that it echoes."""
@@ -151,12 +188,9 @@ def expect(values, names, where):
 
 
 def dc_reading(corner, code, current, trim_conditions):
-    body = "\n".join([
-        f"IPD 0 pda dc {current:.6g}",
-        control("op", "let vdiff = v(outp) - v(outn)", 'echo "r_vdiff = $&vdiff"'),
-    ])
     tag = "trim27" if trim_conditions else "dc"
-    values, _ = corner.ngspice(corner.deck(body, code, trim_conditions), f"{tag}_c{code}_{current * 1e6:g}u")
+    values, _ = corner.run_deck(DECKS / "trim.sp", code, f"{tag}_c{code}_{current * 1e6:g}u",
+                                trim_conditions, iavg=current)
     return expect(values, ["vdiff"], f"code {code} at {current * 1e6:g} uA")[0]
 
 
@@ -169,8 +203,24 @@ def run_trim(corner):
     return result
 
 
-def photodiode(corner):
-    return f"IPD 0 pda dc {corner.iavg:.6g} ac 1"
+def bench_code(corner):
+    """The code that the part leaves the tester with, or the code in PIARXTIA_CODE for the datasheet.
+
+    A part that the trim refuses keeps the default code, as on the tester; the trim bench's own row reports
+    the refusal.
+    """
+    fixed = os.environ.get("PIARXTIA_CODE")
+    if fixed is None:
+        try:
+            return run_trim(corner).code
+        except trim.TrimError as refusal:
+            log(f"the trim refused the part, which keeps code {trim.DEFAULT_CODE}: {refusal}")
+            return trim.DEFAULT_CODE
+    if not re.fullmatch(r"\d{1,2}", fixed.strip()):
+        raise BenchError(f"PIARXTIA_CODE={fixed!r} is not a trim code")
+    code = trim.check_code(int(fixed))
+    log(f"no trim: code {code} set by PIARXTIA_CODE")
+    return code
 
 
 def bench_trim(corner):
@@ -380,93 +430,52 @@ def offset_contributors(corner, ohm):
     log(f"  with a draw for each of an instance's m fingers, as on silicon: {1e6 * math.sqrt(fingers) / ohm:.3f} uA")
 
 
-def fixture_with_supply(source):
-    """The bench fixture with the value of its vdd source replaced."""
-    fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    fixture, count = re.subn(r"(?m)^VSUP supply 0 \{vdd\}$", f"VSUP supply 0 {source}", fixture)
-    if count != 1:
-        raise BenchError("the fixture's supply line was not found")
-    return fixture
-
-
-def eye_deck(corner, code, name, supply_step=None):
-    bits = eye.prbs7(PATTERNS * eye.PRBS7_PERIOD)
-    points = eye.pwl_points(bits, BIT_PERIOD, EDGE, corner.iavg - SWING / 2, corner.iavg + SWING / 2)
-    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-    stop = len(bits) * BIT_PERIOD
-    fixture = None
-    if supply_step:
-        at, step = supply_step
-        fixture = fixture_with_supply(f"pwl(0 {{vdd}} {at:g} {{vdd}} {at + EDGE:g} {{vdd+{step:g}}})")
-    body = "\n".join([
-        f"IPD 0 pda pwl({pwl})",
-        control(f"tran 2p {stop:g} 0 10p",
-                f"wrdata {name}.txt v(outp) v(outn)",
-                'echo "r_done = 1"'),
-    ])
-    values, _ = corner.ngspice(corner.deck(body, code, fixture=fixture), name)
-    expect(values, ["done"], name)
-    time, differential = eye.read_waveform(corner.folder / f"{name}.txt")
-    window = (eye.PRBS7_PERIOD * BIT_PERIOD, stop)
+def read_eye(corner, waveform):
+    """Eye opening of the bench pattern, read on its second period."""
+    bits = eye.pattern_bits()
+    time, differential = eye.read_waveform(corner.folder / waveform)
+    window = (eye.PRBS7_PERIOD * BIT_PERIOD, len(bits) * BIT_PERIOD)
     return eye.eye_opening(time, differential, bits, BIT_PERIOD, 0.0, window)
 
 
+def eye_deck(corner, code, name):
+    values, _ = corner.run_deck(DECKS / "eye.sp", code, name)
+    expect(values, ["done"], name)
+    return read_eye(corner, "eye.txt")
+
+
 def bench_eye(corner):
-    result = run_trim(corner)
+    code = bench_code(corner)
     log(f"1 Gb/s PRBS7, 20 uA pp about {corner.iavg * 1e6:g} uA, eye read on the second pattern")
-    opening = eye_deck(corner, result.code, "eye")
+    opening = eye_deck(corner, code, "eye")
     figure("eye_mv", opening.opening * 1e3)
     figure("eye_delay_ps", opening.delay * 1e12)
 
 
-def analysis(corner, code, name, commands, names):
-    """Run the photodiode at its average current through one analysis, and read back names."""
-    body = "\n".join([photodiode(corner), control(*commands, *(f'echo "r_{n} = $&{n}"' for n in names))])
-    values, output = corner.ngspice(corner.deck(body, code), name)
-    return expect(values, names, name), output
-
-
 def bench_bw(corner):
-    result = run_trim(corner)
+    code = bench_code(corner)
     log("AC transimpedance to 20 GHz")
-    (tz_low, f3db, peaking), _ = analysis(corner, result.code, "bw", [
-        "ac dec 40 1e6 20e9",
-        "let tz = db(v(outp) - v(outn))",
-        "meas ac tz_low find tz at=1e6",
-        "meas ac tz_peak max tz",
-        "let tz_edge = tz_low - 3",
-        "meas ac f3db when tz=tz_edge fall=last",
-        "let f3db_mhz = f3db / 1e6",
-        "let peaking_db = tz_peak - tz_low",
-    ], ["tz_low", "f3db_mhz", "peaking_db"])
+    values, _ = corner.run_deck(DECKS / "bw.sp", code, "bw")
+    tz_low, f3db, peaking = expect(values, ["tz_low", "f3db_mhz", "peaking_db"], "bw")
     figure("tz_ac_dbohm", tz_low)
     figure("f3db_mhz", f3db)
     figure("peaking_db", peaking)
 
 
 def bench_zin(corner):
-    result = run_trim(corner)
+    code = bench_code(corner)
     log("input impedance, 1 kHz to 500 MHz")
-    (zin_max, zin_low), _ = analysis(corner, result.code, "zin", [
-        "ac dec 40 1e3 500e6",
-        "let zin = abs(v(in) / i(vpin))",
-        "meas ac zin_max max zin",
-        "meas ac zin_low find zin at=1e3",
-    ], ["zin_max", "zin_low"])
+    values, _ = corner.run_deck(DECKS / "zin.sp", code, "zin")
+    zin_max, zin_low = expect(values, ["zin_max", "zin_low"], "zin")
     figure("zin_max_ohm", zin_max)
     figure("zin_dc_ohm", zin_low)
 
 
 def bench_noise(corner):
-    result = run_trim(corner)
+    code = bench_code(corner)
     log("input-referred noise, 10 kHz to 1 GHz")
-    (inoise, onoise), output = analysis(corner, result.code, "noise", [
-        "noise v(outp, outn) ipd dec 40 1e4 1e9 1",
-        "setplot noise2",
-        "let inoise = inoise_total",
-        "let onoise = onoise_total",
-        "print all",
-    ], ["inoise", "onoise"])
+    values, output = corner.run_deck(DECKS / "noise.sp", code, "noise")
+    inoise, onoise = expect(values, ["inoise", "onoise"], "noise")
     figure("irn_ua", inoise * 1e6)
     noise_summary(output, onoise, inoise, schematic_names(corner))
 
@@ -519,17 +528,7 @@ def noise_summary(output, onoise, inoise, names):
 
 
 def operating_point(corner, code, tag, table=True):
-    body = "\n".join([
-        "IPD 0 pda dc 0",
-        control("op",
-                'echo "r_vin = $&v(in)"',
-                "let headroom = v(vdd) - v(ibias)",
-                'echo "r_ibias_headroom = $&headroom"',
-                "let mirror = v(vdd) - v(ibias) - abs(@m.xpm2.msky130_fd_pr__pfet_01v8[vdsat])",
-                'echo "r_mirror_margin = $&mirror"',
-                "show m : vgs vds vdsat id"),
-    ])
-    values, output = corner.ngspice(corner.deck(body, code), f"op_{tag}")
+    values, output = corner.run_deck(DECKS / "op.sp", code, f"op_{tag}", iavg=0.0)
     devices = show_table(output)
     nets = mos_nets(corner)
     missing = [name for name in devices if name not in nets]
@@ -614,42 +613,30 @@ def show_table(output):
 
 
 def bench_op(corner):
-    result = run_trim(corner)
-    log(f"operating point at the default code and at the trimmed code {result.code}")
+    code = bench_code(corner)
+    log(f"operating point at the default code and at the trimmed code {code}")
     default = operating_point(corner, trim.DEFAULT_CODE, "default")
-    trimmed = operating_point(corner, result.code, "trimmed")
+    trimmed = operating_point(corner, code, "trimmed")
     log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
-    top = {code: operating_point(corner, code, f"code{code}", table=False) for code in TOP_CODES}
-    figure("code", result.code)
+    top = {top_code: operating_point(corner, top_code, f"code{top_code}", table=False) for top_code in TOP_CODES}
+    figure("code", code)
     for name, value in trimmed.items():
         figure(name, value)
     for name, value in default.items():
         figure(f"{name}_default", value)
-    for code, values in top.items():
-        figure(f"sink_margin_code{code}_v", values["sink_margin_v"])
+    for top_code, values in top.items():
+        figure(f"sink_margin_code{top_code}_v", values["sink_margin_v"])
     figure("sink_margin_top_v", min(values["sink_margin_v"] for values in top.values()))
 
 
-
 def bench_supply(corner):
-    result = run_trim(corner)
-    log("differential output per volt of supply, 1 MHz to 1 GHz")
-    fixture = fixture_with_supply("dc {vdd} ac 1")
-    body = "\n".join([
-        f"IPD 0 pda dc {corner.iavg:.6g}",
-        control("ac dec 40 1e6 1e9",
-                "let gain = db((v(outp) - v(outn)) / v(vdd))",
-                "meas ac supply_gain max gain",
-                "meas ac supply_1meg find gain at=1e6",
-                "meas ac supply_100meg find gain at=1e8",
-                "meas ac supply_1g find gain at=1e9",
-                *(f'echo "r_{name} = $&{name}"' for name in SUPPLY_FIGURES)),
-    ])
-    values, _ = corner.ngspice(corner.deck(body, result.code, fixture=fixture), "supply_ac")
+    code = bench_code(corner)
+    log("differential output per volt of supply, 1 MHz to 1 GHz, and the eye with a 10 mV step on vdd at 150 ns")
+    values, _ = corner.run_deck(DECKS / "supply.sp", code, "supply")
     for name, value in zip(SUPPLY_FIGURES, expect(values, SUPPLY_FIGURES, "supply")):
         figure(f"{name}_db", value)
-    log("eye with a 10 mV step on vdd at 150 ns")
-    opening = eye_deck(corner, result.code, "supply_eye", supply_step=(150e-9, 0.01))
+    expect(values, ["done"], "supply")
+    opening = read_eye(corner, "supply_eye.txt")
     figure("eye_step_mv", opening.opening * 1e3)
 
 
@@ -664,18 +651,23 @@ BENCHES = {
 }
 
 
+def execute(name, bench, errors=()):
+    """Run one bench at the corner that signoff gives; a failure is a message and exit status 1."""
+    try:
+        corner = Corner()
+        bench(corner)
+    except (BenchError, trim.TrimError, eye.EyeError, OSError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    log(f"{corner.runs} ngspice runs")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        corner = Corner()
-        BENCHES[argv[1]](corner)
-    except (BenchError, trim.TrimError, eye.EyeError, OSError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    log(f"{corner.runs} ngspice runs")
-    return 0
+    return execute(argv[1], BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

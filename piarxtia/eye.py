@@ -10,6 +10,12 @@ import numpy as np
 
 PRBS7_PERIOD = 127
 
+# Bench stimulus: two patterns at 1 Gb/s with 80 ps edges
+BIT_PERIOD = 1e-9
+EDGE = 80e-12
+PATTERNS = 2
+PATTERN_COMMAND = "python3 -m piarxtia.eye > benches/prbs7.spice"
+
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
@@ -107,6 +113,27 @@ def pwl_points(bits, bit_period, edge, low, high, start=0.0):
     return [(float(time), float(value)) for time, value in points]
 
 
+def pattern_bits():
+    """The bits of the bench pattern."""
+    return prbs7(PATTERNS * PRBS7_PERIOD)
+
+
+def pattern_include(bits=None, bit_period=BIT_PERIOD, edge=EDGE, pairs_per_line=4):
+    """SPICE include that holds the photodiode source IPD, a PWL between the parameters ilow and ihigh."""
+    bits = pattern_bits() if bits is None else bits
+    points = pwl_points(bits, bit_period, edge, 0.0, 1.0)
+    pairs = [f"{time:.6g} {{{'ihigh' if value else 'ilow'}}}" for time, value in points]
+    lines = [
+        f"* PRBS7 photocurrent, {len(bits)} bits",
+        f"* Written by {PATTERN_COMMAND}",
+        "IPD 0 pda dc {iavg} pwl(",
+    ]
+    for index in range(0, len(pairs), pairs_per_line):
+        lines.append("+ " + " ".join(pairs[index:index + pairs_per_line]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
 def eye_opening(time, voltage, bits, bit_period, start, window, phases=64, max_delay_bits=4):
     """Best vertical eye opening over sampling delays, and the delay where it occurs.
 
@@ -201,3 +228,7 @@ def read_waveform(path):
         row = int(mismatch[0])
         raise EyeError(f"{path}: time columns differ in data row {row + 1} ({data[row, 0]!r} and {data[row, 2]!r})")
     return data[:, 0], data[:, 1] - data[:, 3]
+
+
+if __name__ == "__main__":
+    print(pattern_include(), end="")

@@ -1,0 +1,36 @@
+* piarxtia model fit, transistor runs
+.param code=8
+.param iavg=0
+.include $ROOT/ip/piarxtia.spice
+.include $ROOT/benches/fixture.spice
+IPD 0 pda dc {iavg} ac 1
+
+.control
+set num_threads=1
+
+* transimpedance, input current and input voltage
+ac dec 20 1e6 20e9
+let vd = v(outp) - v(outn)
+let iin = i(vpin)
+let vin = v(in)
+wrdata model_ac.txt vd iin vin
+
+* input-referred noise density
+noise v(outp, outn) ipd dec 20 1e4 20e9
+setplot noise1
+wrdata model_noise.txt inoise_spectrum onoise_spectrum
+
+* DC levels in the dark, and the supply current less the bias mirror's
+alter ipd dc = 0
+op
+let vocm = (v(outp) + v(outn)) / 2
+let voff = v(outp) - v(outn)
+let mirror = abs(@m.xpm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xpm2.msky130_fd_pr__pfet_01v8[id])
+let idd = -i(vsup) - mirror
+echo "r_vin = $&v(in)"
+echo "r_vocm = $&vocm"
+echo "r_voff = $&voff"
+echo "r_vibias = $&v(ibias)"
+echo "r_idd = $&idd"
+.endc
+.end

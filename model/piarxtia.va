@@ -1,0 +1,108 @@
+// piarxtia behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, vdd, vss);
+    inout in, outp, outn, ibias, trim3, trim2, trim1, trim0, vdd, vss;
+    electrical in, outp, outn, ibias, trim3, trim2, trim1, trim0, vdd, vss;
+
+    // signal path states, in volts
+    electrical sense, vcg, vcgslope, amp, slope, stages;
+
+    // input impedance states, in volts
+    electrical zdc, zpeak, zslope;
+
+    // transimpedance at the fitted code, and the nominal load step of the trim
+    parameter real tz0 = 1e3 from (0:inf);
+    parameter integer code_fit = 8 from [0:15];
+    parameter real code_span = 30 from (15:inf);
+
+    // shape of the differential transimpedance: the zero across the degeneration (negative for a
+    // right-half-plane zero), the pair of the vcg pole and the degenerated pair's pole, and the pair of
+    // the post-amplifier output and the followers; a pair with q below 0.5 is two real poles
+    parameter real fz_deg = 1e10 exclude 0;
+    parameter real f0_vcg = 2e9 from (0:inf);
+    parameter real q_vcg = 0.6 from (0:inf);
+    parameter real f0_amp = 6e9 from (0:inf);
+    parameter real q_amp = 1 from (0:inf);
+
+    // input impedance: 1/gm of the input stage at DC, then one zero and a pole pair
+    parameter real rin = 90 from (0:inf);
+    parameter real fz_in = 2e9 from (0:inf);
+    parameter real f0_in = 4e9 from (0:inf);
+    parameter real q_in = 0.5 from (0:inf);
+
+    // DC levels at zero photocurrent
+    parameter real vin0 = 0.42;
+    parameter real vocm = 0.77;
+    parameter real voff = 0;
+    parameter real rbias = 35e3 from (0:inf);
+    parameter real idd = 4e-3 from [0:inf);
+
+    // input-referred noise: white and flicker current, and the voltage whose
+    // current through the photodiode capacitance makes the rise with frequency
+    parameter real in_white = 1e-22 from [0:inf);
+    parameter real in_flicker = 0 from [0:inf);
+    parameter real en_white = 0 from [0:inf);
+    parameter real flicker_exponent = 1 from (0:2);
+
+    // differential output noise of the stages after the poles
+    parameter real eo_white = 0 from [0:inf);
+
+    branch (in, vss) pin;
+
+    real wz, wv, w0, wzi, w0i, code, tz, ipin, vth;
+
+    analog begin
+        wz = `M_TWO_PI * fz_deg;
+        wv = `M_TWO_PI * f0_vcg;
+        w0 = `M_TWO_PI * f0_amp;
+        wzi = `M_TWO_PI * fz_in;
+        w0i = `M_TWO_PI * f0_in;
+
+        // trim code from the static pins, each a smooth step at half the supply
+        vth = V(vdd, vss) / 2;
+        code = 8 / (1 + exp(-(V(trim3, vss) - vth) / 0.02))
+             + 4 / (1 + exp(-(V(trim2, vss) - vth) / 0.02))
+             + 2 / (1 + exp(-(V(trim1, vss) - vth) / 0.02))
+             + 1 / (1 + exp(-(V(trim0, vss) - vth) / 0.02));
+
+        // load conductance falls by 1/code_span a step
+        tz = tz0 * (1 - code_fit / code_span) / (1 - code / code_span);
+
+        // input: vin0 + Zin(s) i_in, with the voltage noise in series
+        ipin = I(pin);
+        I(zdc) <+ V(zdc) - rin * ipin;
+        I(zpeak) <+ ddt(V(zpeak)) / w0i - V(zslope);
+        I(zslope) <+ ddt(V(zslope)) / w0i + V(zslope) / q_in + V(zpeak)
+                     - V(zdc) - ddt(V(zdc)) / wzi;
+        V(pin) <+ vin0 + V(zpeak) + white_noise(en_white, "input voltage");
+
+        // sensed current, with the input-referred noise current added
+        I(sense) <+ V(sense) - tz * ipin;
+        I(sense) <+ white_noise(tz * tz * in_white, "input current");
+        I(sense) <+ flicker_noise(tz * tz * in_flicker, flicker_exponent, "input flicker");
+
+        // degeneration zero and the vcg pair
+        I(vcg) <+ ddt(V(vcg)) / wv - V(vcgslope);
+        I(vcgslope) <+ ddt(V(vcgslope)) / wv + V(vcgslope) / q_vcg + V(vcg)
+                       - V(sense) - ddt(V(sense)) / wz;
+
+        // post-amplifier output and follower pair
+        I(amp) <+ ddt(V(amp)) / w0 - V(slope);
+        I(slope) <+ ddt(V(slope)) / w0 + V(slope) / q_amp + V(amp) - V(vcg);
+
+        // output stage noise
+        I(stages) <+ V(stages);
+        I(stages) <+ white_noise(eo_white, "output stages");
+
+        // outputs about their common mode
+        V(outp, vss) <+ vocm + (voff + V(amp) + V(stages)) / 2;
+        V(outn, vss) <+ vocm - (voff + V(amp) + V(stages)) / 2;
+
+        // bias input and supply current
+        I(ibias, vss) <+ V(ibias, vss) / rbias;
+        I(vdd, vss) <+ idd;
+    end
+endmodule

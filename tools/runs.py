@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""signoff sim runs for the records and plots"""
+
+import os
+import re
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/piarxtia.toml"
+TYPICAL = "tt"
+# signoff names the leaves it simulates from their schematics; the others come from their layouts
+SCHEMATIC_LEAVES = "Schematic of bias, reffilter, buffer"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def corner_names():
+    """Corners of the configuration, the included (locked) ones first."""
+    def read(path):
+        with open(ROOT / path, "rb") as handle:
+            config = tomllib.load(handle)
+        included = config.get("include", [])
+        names = []
+        for name in [included] if isinstance(included, str) else included:
+            names += read(name)
+        return names + [corner["name"] for corner in config.get("corner", [])]
+
+    names = read(CONFIG)
+    if TYPICAL not in names or len(set(names)) != len(names):
+        raise RunError(f"{CONFIG}: corners {names} lack {TYPICAL} or repeat a name")
+    return names
+
+
+def simulate(folder, bench, corner, tag, *options, env=None):
+    """Run one bench at one corner through signoff sim into folder/tag, and return its output.
+
+    env adds variables to the environment of the run.
+    """
+    out = folder / tag
+    command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner, "--out",
+               str(out.relative_to(ROOT)), *options]
+    log(f"start {' '.join(command)}")
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, **(env or {})})
+    output = result.stdout + result.stderr
+    # Keep the output beside the run folder, which signoff empties on each run
+    (folder / f"{tag}.log").write_text(output)
+    # signoff sim exits 1 when a row misses its limit, and the plots still hold then
+    rows = re.findall(r"(?m)^row \w+, (\w+) .*$", output)
+    missed = re.findall(r"(?m)^row \w+, missed .*$", output)
+    judged = rows and all(status in ("met", "missed") for status in rows)
+    if result.returncode != 0 and not (result.returncode == 1 and missed and judged):
+        raise RunError(f"{bench} at {corner} failed (exit {result.returncode}); see {folder / tag}.log")
+    for line in missed:
+        log(f"note: {line}")
+    log(f"done  {bench} at {corner} in {time.monotonic() - start:.0f} s")
+    return output
+
+
+def figures(output, bench, corner, at=None):
+    """The figures that signoff printed for one bench run, and a check of the netlists it used.
+
+    at names one point of a sweep, such as "iavg=50u"; without it the run must have printed one line.
+    """
+    if SCHEMATIC_LEAVES not in output:
+        raise RunError(f"{bench} at {corner}: signoff did not report '{SCHEMATIC_LEAVES}'")
+    point = rf" {re.escape(at)}" if at else r"(?: \S+=\S+)*"
+    lines = re.findall(rf"(?m)^{bench} {corner}{point}: (.+)$", output)
+    if len(lines) != 1:
+        raise RunError(f"{bench} at {corner}: {len(lines)} lines of figures where one is expected")
+    values = {}
+    for item in lines[0].split(", "):
+        name, _, value = item.partition("=")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RunError(f"{bench} at {corner}: unreadable figure {item!r}") from None
+    return values

@@ -69,3 +69,19 @@ Each load was one res_high_po instance, which cannot be placed in common centroi
 ## The wide-swing reference sat near the edge at ff hot
 
 At ff, 125 C, 1.62 V with high resistors, XMR1 at the bottom of the wide-swing reference kept only 22 mV past V_dsat, because the resistor that feeds the cascode diode is high there and the diode's V_GS low. A 3 um diode lifted vcn so far that the cascode XMR2 kept only 29 mV at ss, 125 C, 1.98 V with low resistors, because both devices share the V_GS of XMR1. The diode XMCN is now 2.5 um long instead of 2 um, and every bias device keeps at least 0.059 V past V_dsat at the sign-off corners and the crossings.
+
+## A model with one real pole and one pair missed by 0.54 dB at ss_cold
+
+The first model shaped the transimpedance with a real vcg pole and one pole pair, fitted from 1 MHz to 1.5 times the transistors' -3 dB frequency. It met the model row at tt (0.16 dB), but missed by 0.54 dB at ss_cold and read 0.37 dB at ss_hot, where the response peaks by 0.4 to 0.7 dB. The degeneration capacitor puts a zero near the vcg pole, and a third-order fit cannot follow it. The model now carries that zero and two pole pairs, fitted to twice the -3 dB frequency, and its largest error is 0.04 dB at tt and 0.12 dB at ss_cold.
+
+## The first noise fit found no white noise
+
+The white part and the rise were fitted together in one least-squares matrix whose columns were 1 and f^2 in hertz, about 18 decades apart. The solver dropped the small column and returned a white density of 1e-59 A^2/Hz. Frequencies are now scaled to gigahertz and the columns normalised before the solve.
+
+## The first length slip stopped the layout script
+
+The planted slip in the CG input device was first written in XMCGI alone. The layout script refuses a matched pair whose lengths differ, so the faulty copy never reached simulation, and a build that stops is no catch. The slip is now in both CG devices, as a copied line would carry it, and the drawn input stage grows to 111.5 um wide with it.
+
+## The length slip gave no figure where the trim refused the part
+
+With the slip, code 8 read 55.5 dBOhm at ff_cold, below the trim window, and the trim refused the part. The zin bench stopped there without a figure, so sign-off could not judge the row and did not count the fault as caught. A refused part leaves the tester at code 8, so every bench now measures it there and the trim bench's own row reports the refusal. With the slip, |Zin| reads 238 Ohm at tt, up to 303 Ohm at ss_hot and 196 Ohm at ff_cold, so the zin row fails at ten of its twelve runs and catches the fault.

@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import runs  # noqa: E402
+
 CONFIG = Path("signoff/crossings/crossings.toml")
 SIGNOFF_CONFIG = Path("signoff/piarxtia.toml")
 BENCHES = ("op", "trim", "bw", "zin")
@@ -17,8 +21,6 @@ FOLDER = Path("build/crossings/runs")
 DOC = Path("doc/crossings.md")
 
 ROW = re.compile(r"^row (\w+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
-VALUE = re.compile(r"^(\w+) = (\S+)$")
-DONE = re.compile(r"^# \d+ ngspice runs$")
 SATURATION = re.compile(r"^# code (\d+): out of saturation: (.*)$")
 TRIMMED = re.compile(r"^# trimmed to code (\d+):")
 NETLISTS = re.compile(r"^Not a sign-off\. (.+); runs in ")
@@ -77,19 +79,10 @@ def read_rows(status, lines, where):
 
 def read_log(path):
     """Figures and log lines of one bench run, refused unless the bench finished."""
-    if not path.is_file():
-        raise RunFailed(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or not DONE.match(lines[-1]):
-        raise RunFailed(f"{path} does not end with the bench's count of runs")
-    figures = {}
-    for line in lines:
-        match = VALUE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunFailed(f"{path}: unreadable figure in {line!r}") from None
+    try:
+        figures, lines = runs.command_log(path)
+    except runs.RunError as error:
+        raise RunFailed(str(error)) from None
     if not figures:
         raise RunFailed(f"{path} holds no figure")
     return figures, lines

@@ -87,3 +87,25 @@ def figures(output, bench, corner, at=None):
         except ValueError:
             raise RunError(f"{bench} at {corner}: unreadable figure {item!r}") from None
     return values
+
+
+VALUE = re.compile(r"^(\w+) = (\S+)$")
+DONE = re.compile(r"^# (\d+) ngspice runs$")
+
+
+def command_log(path):
+    """Figures and lines of a command bench's log, refused unless the bench finished."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not DONE.match(lines[-1]):
+        raise RunError(f"{path} does not end with the bench's count of runs")
+    values = {}
+    for line in lines:
+        match = VALUE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{path}: unreadable figure in {line!r}") from None
+    return values, lines

@@ -78,7 +78,7 @@ Longer runs stay outside CI and write their results into `doc/`:
 | make crossings | op, trim, bw and zin at ten crossings of the corners (doc/crossings.md) |
 | make mismatch | the trim over 30 mismatch samples at ss_hot and ff_cold (doc/mismatch.md) |
 | make figures | every figure at every corner before and after trim, and the transimpedance at each code, into doc/datasheet.md |
-| make eye-long | long PRBS7 and PRBS15 eyes through the model with its noise at tt and ss_rlow_hot_lv (doc/records.md) |
+| make eye-long | long PRBS7 eyes (10,033 bits) through the model with its noise at tt and ss_rlow_hot_lv, PRBS15 on request (doc/records.md) |
 | make ber | the bit-error estimate from the eye opening and the integrated noise at the same conditions (doc/records.md) |
 | make plots | the datasheet's curves (transimpedance, \|Zin\| and noise at every corner, the eye at tt) in doc/plots |
 | make layout-plots | the layout pictures in doc/plots (needs `$PYTHON_EXE` with the klayout module) |

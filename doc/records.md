@@ -7,7 +7,7 @@ The records drive the Verilog-A model of the front end (model/piarxtia.va) in th
 <!-- begin eye-long -->
 ## Long eyes
 
-Made by `make eye-long` (`tools/records.py eye-long`) at commit 98cc225-dirty, started 2026-12-20 06:22 UTC, 9 min in all.
+Made by `make eye-long` (`tools/records.py eye-long`) at commit 1cc86dc, started 2026-12-20 06:53 UTC, 10 min in all.
 
 Each condition first runs the model bench with `signoff sim signoff/piarxtia.toml model --corner CORNER --at iavg=IAVG --out build/records/eye-long/CORNER_iavg_IAVG/model`, so that the model card is fitted to transistor runs at that corner and photocurrent made by the same command. The option --at iavg applies to the model bench although its row has no `at`, because signoff then writes `.param iavg` into the corner header and sets SIGNOFF_IAVG for the bench. The tool checks the header of every run for the current asked. ss_rlow_hot_lv is taken as the worst corner because it gave the lowest transistor eye in the last sign-off run (18.71 mV).
 
@@ -32,10 +32,10 @@ The photocurrent (through a VCCS) and the noise are each held by a chain of PWL 
 
 | Condition | Pattern | Bits in the eye | Eye without noise (mV) | Delay (ps) | Eye with noise (mV) | Delay (ps) | Noise rms, output (mV) | Noise rms, input (uA) | Seed | ngspice runs | Run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | PRBS7 | 10033 | 19.64 | 382.8 | 14.23 | 523.4 | 0.836 | 0.852 | 1 | 1 | 234 |
-| tt, 50 uA | PRBS7 | 10033 | 19.57 | 367.2 | 14.26 | 507.8 | 0.839 | 0.857 | 11 | 1 | 251 |
-| ss_rlow_hot_lv, 0 uA | PRBS7 | 10033 | 18.79 | 1023.4 | 13.27 | 1023.4 | 0.860 | 0.904 | 21 | 1 | 263 |
-| ss_rlow_hot_lv, 50 uA | PRBS7 | 10033 | 18.71 | 1023.4 | 12.86 | 898.4 | 0.861 | 0.909 | 31 | 1 | 254 |
+| tt, 0 uA | PRBS7 | 10033 | 19.64 | 382.8 | 14.23 | 523.4 | 0.836 | 0.852 | 1 | 1 | 279 |
+| tt, 50 uA | PRBS7 | 10033 | 19.57 | 367.2 | 14.26 | 507.8 | 0.839 | 0.857 | 11 | 1 | 273 |
+| ss_rlow_hot_lv, 0 uA | PRBS7 | 10033 | 18.79 | 1023.4 | 13.27 | 1023.4 | 0.860 | 0.904 | 21 | 1 | 261 |
+| ss_rlow_hot_lv, 50 uA | PRBS7 | 10033 | 18.71 | 1023.4 | 12.86 | 898.4 | 0.861 | 0.909 | 31 | 1 | 239 |
 
 ### Noise waveforms
 
@@ -56,7 +56,7 @@ None.
 <!-- begin ber -->
 ## Bit-error estimate
 
-Made by `make ber` (`tools/records.py ber`) at commit 98cc225-dirty, started 2026-12-20 06:35 UTC, 12 min in all.
+Made by `make ber` (`tools/records.py ber`) at commit 1cc86dc-dirty, started 2026-12-20 07:03 UTC, 13 min in all.
 
 The estimate takes the noiseless eye and Gaussian noise at the decision:
 

@@ -171,8 +171,11 @@ def fit_transimpedance(freq, response):
     response = sign * response
     numerator, den = rational_fit(freq, response, 1, 4)
     roots = np.roots(den[::-1]) * FREQUENCY_SCALE
-    if np.any(roots.real >= 0):
-        raise FitError("the transimpedance fit has a pole in the right half plane")
+    # Reflect an unstable pole of the linear fit into the left half plane, as vector fitting does, and let
+    # the refinement move it from there
+    roots = -np.abs(roots.real) + 1j * roots.imag
+    if np.any(roots.real == 0):
+        raise FitError("the transimpedance fit has a pole on the imaginary axis")
     if numerator[1] == 0:
         raise FitError("the transimpedance fit has no zero")
     (f0_vcg, q_vcg), (f0_amp, q_amp) = _pairs(roots)

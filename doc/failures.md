@@ -85,3 +85,7 @@ The planted slip in the CG input device was first written in XMCGI alone. The la
 ## The length slip gave no figure where the trim refused the part
 
 With the slip, code 8 read 55.5 dBOhm at ff_cold, below the trim window, and the trim refused the part. The zin bench stopped there without a figure, so sign-off could not judge the row and did not count the fault as caught. A refused part leaves the tester at code 8, so every bench now measures it there and the trim bench's own row reports the refusal. With the slip, |Zin| reads 238 Ohm at tt, up to 303 Ohm at ss_hot and 196 Ohm at ff_cold, so the zin row fails at ten of its twelve runs and catches the fault.
+
+## The model bench stopped on the slipped circuit
+
+On the copy with the CG length slip, the linear fit that starts the transimpedance fit put one pole in the right half plane, and the bench stopped with an error instead of fitting the slower response. A fit that fails on an unusual but real circuit hides what the model would show. An unstable pole of the linear fit is now reflected into the left half plane before the refinement, as vector fitting does. The slipped circuit then fits within 0.054 dB at tt, with rin 238 Ohm against 92.5 Ohm and a -3 dB frequency of 789 MHz against 2045 MHz. On the nominal circuit the linear fit has no unstable pole at any corner, so its figures do not change.

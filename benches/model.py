@@ -26,10 +26,6 @@ LEVELS = ("vin", "vocm", "voff", "vibias", "idd")
 PARAMETER_CARD = "piarxtia_parameters.spice"
 
 
-def complex_columns(table, first):
-    return table[:, first + 1] + 1j * table[:, first + 2]
-
-
 def transistor_runs(corner, code):
     log(f"transistor AC, .noise and DC levels at code {code}, {corner.iavg * 1e6:g} uA")
     values, _ = corner.run_deck(ROOT / "benches" / "model_transistors.sp", code, "model_transistors")
@@ -43,7 +39,7 @@ def transistor_runs(corner, code):
 
 def fitted_parameters(code, ac, noise, levels):
     freq = ac[:, 0]
-    vd, iin, vin = (complex_columns(ac, first) for first in (0, 3, 6))
+    vd, iin, vin = (fit.complex_column(ac, first) for first in (0, 3, 6))
     f3db = fit.corner_frequency(freq, vd)
     span = freq <= FIT_SPAN * f3db
     log(f"transistors: -3 dB at {f3db / 1e6:.1f} MHz; fitting to {FIT_SPAN * f3db / 1e6:.0f} MHz")
@@ -96,7 +92,7 @@ def bench_model(corner):
     model_ac, model_noise, model_levels = model_runs(corner, code, parameters)
     if not (np.array_equal(model_ac[:, 0], ac[:, 0]) and np.array_equal(model_noise[:, 0], noise[:, 0])):
         raise BenchError("model: the model and transistor runs have different frequencies")
-    transistors = complex_columns(ac, 0)
+    transistors = fit.complex_column(ac, 0)
     model = model_ac[:, 1] + 1j * model_ac[:, 2]
 
     figure("code", code)

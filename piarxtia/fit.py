@@ -22,7 +22,7 @@ def read_table(path, columns):
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise FitError(f"cannot read {path}: {error}") from None
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -43,6 +43,11 @@ def read_table(path, columns):
     if not np.all(np.diff(table[:, 0]) > 0):
         raise FitError(f"{path}: the first column does not rise")
     return table
+
+
+def complex_column(table, first):
+    """The complex vector whose real and imaginary parts follow column first of a wrdata table."""
+    return table[:, first + 1] + 1j * table[:, first + 2]
 
 
 def _check_response(freq, response):

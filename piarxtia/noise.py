@@ -7,9 +7,6 @@ import numpy as np
 
 from piarxtia import fit
 
-# Fewer points than this in a .noise table is taken as a truncated run
-MIN_ROWS = 8
-
 
 class NoiseError(ValueError):
     """A noise table is unusable, or a waveform cannot be made from it."""
@@ -24,28 +21,9 @@ def read_density(path, column):
     if column not in (1, 3):
         raise NoiseError(f"column {column} of a noise table is not a density")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NoiseError(f"cannot read {path}: {error}") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 4:
-            raise NoiseError(f"{path}:{number}: {len(fields)} columns where 4 are expected")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < MIN_ROWS:
-        raise NoiseError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
-
-    # Check the table as a whole
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise NoiseError(f"{path}: a value is not finite")
+        table = fit.read_table(path, 4)
+    except fit.FitError as error:
+        raise NoiseError(str(error)) from None
     if not np.array_equal(table[:, 0], table[:, 2]):
         raise NoiseError(f"{path}: the two frequency columns differ")
     freq, density = table[:, 0], table[:, column]

@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import run  # noqa: E402
 from piarxtia import trim  # noqa: E402
+import runs  # noqa: E402
 from runs import RunError, corner_names, figures, log, simulate  # noqa: E402
 
 FOLDER = ROOT / "build" / "figures"
@@ -34,13 +34,6 @@ SWEPT = {
     "bw": ("f3db_mhz", "-3 dB bandwidth (MHz)"),
     "zin": ("zin_max_ohm", "Largest |Zin| to 500 MHz (Ohm)"),
 }
-
-
-def commit():
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if described.returncode != 0:
-        raise RunError(f"git describe failed: {described.stderr.strip()}")
-    return described.stdout.strip()
 
 
 def runs_for(corner):
@@ -148,7 +141,7 @@ def main():
     try:
         FOLDER.mkdir(parents=True, exist_ok=True)
         corners = corner_names()
-        made_at = commit()
+        made_at = runs.commit()
         log(f"trim, eye, bw, zin, noise and model at {', '.join(corners)}, trimmed and at code {DEFAULT_CODE}")
         if "--reuse" in sys.argv[1:]:
             log(f"figures from the runs already in {FOLDER.relative_to(ROOT)}")

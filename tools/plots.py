@@ -56,10 +56,6 @@ def run_folder(tag, bench, pattern):
     return folders[0]
 
 
-def complex_column(table, first):
-    return table[:, first + 1] + 1j * table[:, first + 2]
-
-
 class ModelRun:
     """One corner's run of the model bench: transistor and model AC and noise."""
 
@@ -78,9 +74,9 @@ class ModelRun:
         model_ac = fit.read_table(folder / "model_va_ac.txt", 3)
         model_noise = fit.read_table(folder / "model_va_noise.txt", 4)
         self.freq = ac[:, 0]
-        self.tz = complex_column(ac, 0)
-        self.zin = complex_column(ac, 6) / complex_column(ac, 3)
-        self.model_tz = complex_column(model_ac, 0)
+        self.tz = fit.complex_column(ac, 0)
+        self.zin = fit.complex_column(ac, 6) / fit.complex_column(ac, 3)
+        self.model_tz = fit.complex_column(model_ac, 0)
         self.noise_freq = noise[:, 0]
         self.noise = noise[:, 1]
         self.model_noise = model_noise[:, 1]

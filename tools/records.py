@@ -144,14 +144,6 @@ def folder_name(corner, iavg_text):
     return f"{corner}_iavg_{iavg_text}"
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        raise RecordError(f"git cannot name the commit: {head.stderr.strip() or status.stderr.strip()}")
-    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
-
-
 # Model bench through signoff
 
 def model_run(target, corner, iavg_text):
@@ -605,10 +597,10 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc)
     clock = time.monotonic()
     try:
-        revision = commit()
+        revision = runs.commit()
         if not (ROOT / OSDI).is_file():
             raise RecordError(f"{OSDI} is missing; run make model")
-    except RecordError as error:
+    except (RecordError, runs.RunError) as error:
         # Record what stopped the run before any simulation
         revision = "unknown"
         results = [ConditionResult("setup", failures=[str(error)])]

@@ -109,3 +109,12 @@ def command_log(path):
             except ValueError:
                 raise RunError(f"{path}: unreadable figure in {line!r}") from None
     return values, lines
+
+
+def commit():
+    """Short hash of HEAD, with -dirty when the work tree holds any change."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        raise RunError(f"git cannot name the commit: {head.stderr.strip() or status.stderr.strip()}")
+    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")

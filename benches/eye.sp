@@ -1,5 +1,6 @@
 * piarxtia eye
 .param code=8
+.param loop=1
 .param iavg=0
 .param ilow={iavg-10u} ihigh={iavg+10u}
 .include $ROOT/ip/piarxtia.spice

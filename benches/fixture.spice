@@ -1,5 +1,5 @@
 * piarxtia bench fixture
-* The deck defines the parameter code and the photocurrent source ipd from 0 into pda.
+* The deck defines the parameters code and loop (1 closes the offset loop), and the photocurrent source IPD from vdd into pda.
 
 * supply through 1 Ohm
 VSUP supply 0 {vdd}
@@ -20,14 +20,18 @@ RT2 t2 trim2 1k
 RT1 t1 trim1 1k
 RT0 t0 trim0 1k
 
-* photodiode: 0.1 pF, 85 Ohm, 15.2 fF pad, 0.17 nH bond wire
-CPD pda 0 0.1p
+* mode pin through 1 kOhm, 1 for the receiver mode
+VEN en 0 {vdd*loop}
+REN en dcoc_en 1k
+
+* photodiode: 0.1 pF, 85 Ohm, 15.2 fF pad, 0.17 nH bond wire, cathode on vdd
+CPD pda vdd 0.1p
 RPD pda pad 85
 CPAD pad 0 15.2f
 LBW pad pin 0.17n
 VPIN pin in 0
 
-XDUT in outp outn ibias trim3 trim2 trim1 trim0 vdd 0 piarxtia
+XDUT in outp outn ibias trim3 trim2 trim1 trim0 dcoc_en vdd 0 piarxtia
 
 * next stage 100 fF and 20 fF of wire a side
 CLP outp 0 120f

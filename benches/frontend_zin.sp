@@ -2,6 +2,8 @@
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/reffilter.spice
 .include $ROOT/ip/postamp.spice
+.include $ROOT/ip/buffer.spice
+.include $ROOT/ip/dcoc.spice
 .param code=8
 
 * supply through 1 Ohm
@@ -27,12 +29,16 @@ RT0 t0 trim0 1k
 IIN 0 in {iin}
 ISTEP 0 in 0
 
-XFE in vcg vrep vg trim3 trim2 trim1 trim0 vdd 0 frontend
+XFE in vcg vrep srep vg trim3 trim2 trim1 trim0 vdd 0 frontend
 
-* the chain behind the input stage, so vcg and vrep see the post-amplifier
-XBIAS ibias vg vtail vsf vref vdd 0 bias
+* the chain behind the input stage, so vcg and vrep see the post-amplifier and srep the offset loop
+XBIAS ibias vg vtail vsf vref idc ibt vdd 0 bias
 XRF vrep vref vdd 0 reffilter
 XPA vcg vref vtail vdp vdn vdd 0 postamp
+XBUF vdp vdn vsf outp outn vdd 0 buffer
+XDCOC outp outn srep idc ibt vdd vdd 0 dcoc
+CLP outp 0 120f
+CLN outn 0 120f
 
 .control
 set num_threads=1

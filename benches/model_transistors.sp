@@ -1,9 +1,10 @@
 * piarxtia model fit, transistor runs
 .param code=8
+.param loop=1
 .param iavg=0
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
-IPD 0 pda dc {iavg} ac 1
+IPD vdd pda dc {iavg} ac 1
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 * piarxtia operating point
 .param code=8
+.param loop=1
 .param iavg=0
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
 * photodiode, dark
-IPD 0 pda dc {iavg}
+IPD vdd pda dc {iavg}
 
 .control
 set num_threads=1

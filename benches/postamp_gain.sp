@@ -4,12 +4,15 @@
 .include $ROOT/ip/frontend.spice
 .include $ROOT/ip/reffilter.spice
 .include $ROOT/ip/buffer.spice
+.include $ROOT/ip/dcoc.spice
 .param code=8
 .param iavg=0
+* DC-coupled mode, because the closed loop would cancel the step
+.param loop=0
 .include $ROOT/benches/fixture.spice
 
 * average photocurrent, plus a 2 uA step that moves vcg alone
-IPD 0 pda {iavg}
+IPD vdd pda {iavg}
 ISTEP 0 pda 0
 
 .control

@@ -1,10 +1,11 @@
 * piarxtia supply power
 .include $ROOT/ip/piarxtia.spice
 .param code=8
+.param loop=1
 .include $ROOT/benches/fixture.spice
 
 * 500 MHz square of 20 uA pp about 50 uA, the busiest input
-IPD 0 pda pulse(40u 60u 0 80p 80p 920p 2n)
+IPD vdd pda pulse(40u 60u 0 80p 80p 920p 2n)
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * PRBS7 photocurrent, 254 bits
 * Written by python3 -m piarxtia.eye > benches/prbs7.spice
-IPD 0 pda dc {iavg} pwl(
+IPD vdd pda dc {iavg} pwl(
 + 0 {ilow} 6e-09 {ilow} 6.08e-09 {ihigh} 7e-09 {ihigh}
 + 7.08e-09 {ilow} 1.2e-08 {ilow} 1.208e-08 {ihigh} 1.4e-08 {ihigh}
 + 1.408e-08 {ilow} 1.8e-08 {ilow} 1.808e-08 {ihigh} 1.9e-08 {ihigh}

@@ -72,8 +72,11 @@ def set_parameter(text, name, value):
     return pattern.sub(lambda _: f".param {name}={value}", text)
 
 
-def place_deck(text, header, netlist, code, iavg):
-    """A bench deck made ready to run: header and netlist after its title, code and iavg set, $ROOT resolved."""
+def place_deck(text, header, netlist, code, iavg, loop=None):
+    """A bench deck made ready to run: header and netlist after its title, code, iavg and loop set, $ROOT resolved.
+
+    loop None keeps the deck's own mode.
+    """
     title, newline, body = text.partition("\n")
     if not title.startswith("*") or not newline:
         raise BenchError("a deck must begin with a title line")
@@ -81,10 +84,18 @@ def place_deck(text, header, netlist, code, iavg):
         raise BenchError("the deck has no .end line")
     body = set_parameter(body, "code", trim.check_code(code))
     body = set_parameter(body, "iavg", f"{iavg:.6g}")
+    if loop is not None:
+        body = set_parameter(body, "loop", check_loop(loop))
     body = body.replace("$ROOT/", f"{ROOT}/")
     if "$ROOT" in body:
         raise BenchError("the deck uses $ROOT other than as a folder")
     return "\n".join([title, header.rstrip("\n"), f".include {netlist}", body])
+
+
+def check_loop(loop):
+    if loop not in (0, 1) or isinstance(loop, bool):
+        raise BenchError(f"loop {loop!r} is not 0 (DC-coupled) or 1 (receiver)")
+    return loop
 
 
 def spice_number(text):
@@ -117,7 +128,7 @@ class Corner:
             raise BenchError("the corner header has no single .temp and .param vdd line to set for the trim")
         return text
 
-    def deck(self, body, code, trim_conditions=False):
+    def deck(self, body, code, trim_conditions=False, loop=1):
         header = self.header_trim if trim_conditions else self.header
         fixture = (DECKS / "fixture.spice").read_text()
         return "\n".join([
@@ -126,16 +137,18 @@ class Corner:
             f".include {self.netlist}",
             f".include {ROOT / 'ip' / 'piarxtia.spice'}",
             f".param code={trim.check_code(code)}",
+            f".param loop={check_loop(loop)}",
             fixture,
             body,
             ".end",
         ])
 
-    def run_deck(self, path, code, name, trim_conditions=False, iavg=None):
+    def run_deck(self, path, code, name, trim_conditions=False, iavg=None, loop=None):
         """Run a bench deck at this corner and code; return the echoed values and the output.
 
-        iavg sets the photocurrent parameter, the corner's own by default. trim_conditions
-        takes the process of the corner at the trim's temperature and supply.
+        iavg sets the photocurrent parameter, the corner's own by default, and loop the mode, the
+        deck's own by default. trim_conditions takes the process of the corner at the trim's
+        temperature and supply.
         """
         path = Path(path)
         try:
@@ -143,7 +156,7 @@ class Corner:
         except OSError as error:
             raise BenchError(f"cannot read the deck {path}: {error}") from None
         header = self.header_trim if trim_conditions else self.header
-        deck = place_deck(text, header, self.netlist, code, self.iavg if iavg is None else iavg)
+        deck = place_deck(text, header, self.netlist, code, self.iavg if iavg is None else iavg, loop)
         return self.ngspice(deck, name)
 
     def ngspice(self, text, name):
@@ -187,17 +200,17 @@ def expect(values, names, where):
     return [values[name] for name in names]
 
 
-def dc_reading(corner, code, current, trim_conditions):
+def dc_reading(corner, code, current, trim_conditions, dcoc_en=trim.DCOC_EN):
     tag = "trim27" if trim_conditions else "dc"
     values, _ = corner.run_deck(DECKS / "trim.sp", code, f"{tag}_c{code}_{current * 1e6:g}u",
-                                trim_conditions, iavg=current)
+                                trim_conditions, iavg=current, loop=dcoc_en)
     return expect(values, ["vdiff"], f"code {code} at {current * 1e6:g} uA")[0]
 
 
 def run_trim(corner):
     """Trim at 27 C and 1.8 V at the corner's process; return the result."""
     log(f"trim at {TRIM_TEMP} C, {TRIM_VDD} V, {corner.name} process")
-    result = trim.trim(lambda code, current: dc_reading(corner, code, current, True))
+    result = trim.trim(lambda code, current, dcoc_en: dc_reading(corner, code, current, True, dcoc_en))
     log(f"trimmed to code {result.code}: {result.tz_default_dbohm:.2f} dBOhm at code 8, "
         f"{result.tz_trimmed_dbohm:.2f} dBOhm after trim")
     return result
@@ -232,11 +245,11 @@ def bench_trim(corner):
         log(f"the trim refused the part, which keeps code {trim.DEFAULT_CODE}: {refusal}")
         code, accepted = trim.DEFAULT_CODE, 0
         tz_default27 = trim.dbohm(trim.transimpedance(
-            lambda code, current: dc_reading(corner, code, current, True), trim.DEFAULT_CODE))
+            lambda code, current, dcoc_en: dc_reading(corner, code, current, True, dcoc_en), trim.DEFAULT_CODE))
     log(f"transimpedance at the corner ({corner.name})")
 
-    def measure(code, current):
-        return dc_reading(corner, code, current, False)
+    def measure(code, current, dcoc_en):
+        return dc_reading(corner, code, current, False, dcoc_en)
 
     figure("trim_accepted", accepted)
     figure("code", code)
@@ -244,7 +257,7 @@ def bench_trim(corner):
     figure("tz_trimmed_dbohm", trim.dbohm(trim.transimpedance(measure, code)))
     untrimmed = trim.transimpedance(measure, trim.DEFAULT_CODE)
     figure("tz_untrimmed_dbohm", trim.dbohm(untrimmed))
-    offset = measure(trim.DEFAULT_CODE, 0.0)
+    offset = measure(trim.DEFAULT_CODE, 0.0, trim.DCOC_EN)
     figure("offset_untrimmed_mv", 1e3 * offset)
     figure("offset_untrimmed_ua", 1e6 * offset / untrimmed)
     offset_contributors(corner, untrimmed)
@@ -367,8 +380,8 @@ def offset_contributors(corner, ohm):
     keys = {name: f"k{index}" for index, name in enumerate(devices)}
 
     # Start every stepped .op from the nominal node voltages, because each .op from zero takes ten times longer
-    _, output = corner.ngspice(corner.deck("\n".join(["IPD 0 pda dc 0", control("op", "print all")]),
-                                           trim.DEFAULT_CODE), "offset_nodes")
+    _, output = corner.ngspice(corner.deck("\n".join(["IPD vdd pda dc 0", control("op", "print all")]),
+                                           trim.DEFAULT_CODE, loop=trim.DCOC_EN), "offset_nodes")
     nodes = re.findall(r"(?m)^([^\s#=]+) = (\S+)$", output)
     if not nodes:
         raise BenchError("offset: .op printed no node voltage")
@@ -390,8 +403,8 @@ def offset_contributors(corner, ohm):
             f"alter @{name}[{parameter}] = $restore",
         ]
     # Tighten the tolerances for this deck alone, because a step moves the output by microvolts
-    body = "\n".join(["IPD 0 pda dc 0", ".option reltol=1e-7 vntol=1e-10 abstol=1e-15", nodeset, control(*commands)])
-    values, _ = corner.ngspice(corner.deck(body, trim.DEFAULT_CODE), "offset_steps")
+    body = "\n".join(["IPD vdd pda dc 0", ".option reltol=1e-7 vntol=1e-10 abstol=1e-15", nodeset, control(*commands)])
+    values, _ = corner.ngspice(corner.deck(body, trim.DEFAULT_CODE, loop=trim.DCOC_EN), "offset_steps")
     base = expect(values, ["base"], "offset")[0]
     steps = expect(values, list(keys.values()), "offset")
 

@@ -1,11 +1,12 @@
 * piarxtia trim reading
 .param code=8
+.param loop=0
 .param iavg=10u
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
 * photodiode, dc
-IPD 0 pda dc {iavg}
+IPD vdd pda dc {iavg}
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 * piarxtia input impedance
 .param code=8
+.param loop=1
 .param iavg=0
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
 * photodiode at its average current
-IPD 0 pda dc {iavg} ac 1
+IPD vdd pda dc {iavg} ac 1
 
 .control
 set num_threads=1

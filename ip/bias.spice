@@ -1,5 +1,5 @@
 * piarxtia bias network
-.subckt bias ibias vg vtail vsf vref vdd vss
+.subckt bias ibias vg vtail vsf vref idc ibt vdd vss
 
 * wide-swing reference, 20 uA into the gate of XMR1
 XMR1 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ V_GS 0.69 V puts the pin 1 V below vdd at tt
@@ -46,6 +46,12 @@ XMPF2 fx vcp npf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 p
 XMFX fx fx vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one finger of XMK1, diode V_DS 0.75 V against the sink's 0.78 V at tt
 XRVF fx vsf vss sky130_fd_pr__res_high_po w=0.35 l=199.675 $ 200 kOhm
 XCVF vsf vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, 0.8 MHz
+
+* offset loop references
+XMPD1 npd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=4 $ 10 uA into the loop's injection reference
+XMPD2 idc vcp npd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=4 $ cascode
+XMND1 nnd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA out of the loop's sense-amplifier reference, an eighth of XMR1
+XMND2 ibt vcn nnd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode, at XMR2's current density
 
 * wire loads, estimated, drop when drawn
 CWVGX vgx vss 5f

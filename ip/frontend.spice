@@ -1,5 +1,5 @@
 * piarxtia frontend: common-gate input and replica
-.subckt frontend in vcg vrep vg trim3 trim2 trim1 trim0 vdd vss
+.subckt frontend in vcg vrep srep vg trim3 trim2 trim1 trim0 vdd vss
 
 * input stage
 XMCGI vcg vg in vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.25 ad=1.6 as=1.6 pd=6.08 ps=6.08 m=16 $ 0.6 mA at gm/ID 15, 0.25 um for gm ro near 58, so the load adds little to Zin when hot at low V_DS

@@ -731,7 +731,7 @@ def draw_frontend(library):
 
     # Ports
     port(cell, "vss", "met1", (-1.0, bottom_tap[1], 1.0, bottom_tap[3]))
-    for net in ("in", "vcg", "vrep"):
+    for net in ("in", "srep", "vcg", "vrep"):
         strap = straps[net]
         port(cell, net, "met2", (strap[0], strap[1], strap[0] + 1.0, strap[3]))
     port(cell, "vg", "met1", (vg_bar[0], vg_bar[1], vg_bar[0] + 1.0, vg_bar[3]))

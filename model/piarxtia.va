@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, vdd, vss);
-    inout in, outp, outn, ibias, trim3, trim2, trim1, trim0, vdd, vss;
-    electrical in, outp, outn, ibias, trim3, trim2, trim1, trim0, vdd, vss;
+module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd, vss);
+    inout in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd, vss;
+    electrical in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd, vss;
 
     // signal path states, in volts
     electrical sense, vcg, vcgslope, amp, slope, stages;

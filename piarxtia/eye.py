@@ -126,7 +126,7 @@ def pattern_include(bits=None, bit_period=BIT_PERIOD, edge=EDGE, pairs_per_line=
     lines = [
         f"* PRBS7 photocurrent, {len(bits)} bits",
         f"* Written by {PATTERN_COMMAND}",
-        "IPD 0 pda dc {iavg} pwl(",
+        "IPD vdd pda dc {iavg} pwl(",
     ]
     for index in range(0, len(pairs), pairs_per_line):
         lines.append("+ " + " ".join(pairs[index:index + pairs_per_line]))

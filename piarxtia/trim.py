@@ -13,6 +13,11 @@ WINDOW_DBOHM = (56.5, 62.8)
 CODES = tuple(range(16))
 MARGIN_DB = 0.1
 
+# Readings are taken in the DC-coupled mode, with the offset loop held
+DCOC_EN = 0
+# A slope under this is what the closed offset loop leaves, a tenth of the window's low end
+LOOP_SLOPE_OHM = 0.1 * 10 ** (WINDOW_DBOHM[0] / 20)
+
 # Nominal load conductance is Gmax (1 - code / CODE_SPAN)
 CODE_SPAN = 30
 
@@ -76,7 +81,7 @@ def predict_code(tz_default_dbohm):
 
 
 def _reading(measure, code, current):
-    value = measure(code, current)
+    value = measure(code, current, DCOC_EN)
     where = f"code {code} at {current * 1e6:g} uA"
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
         raise TrimError(f"{where}: reading {value!r} is not a number")
@@ -94,8 +99,13 @@ def _sweep(measure, code):
     code = check_code(code)
     readings = tuple(Reading(code, current, _reading(measure, code, current)) for current in TRIM_CURRENTS)
 
-    # Reject a falling or flat output
+    # Reject a reading taken with the loop closed, then a falling or flat output
     ohm = _slope(readings[0].volts, readings[1].volts)
+    if math.isfinite(ohm) and 0 < abs(ohm) < LOOP_SLOPE_OHM:
+        raise TrimError(
+            f"code {code}: slope {ohm:.4g} Ohm is near zero, as the closed offset loop leaves it; "
+            f"read the part with dcoc_en = {DCOC_EN}"
+        )
     if not (math.isfinite(ohm) and ohm > 0):
         raise TrimError(
             f"code {code}: slope {ohm:.4g} Ohm is not positive, so the outputs are swapped or the input is reversed"
@@ -117,7 +127,7 @@ def _limit_db(code, figure):
 
 
 def trim(measure):
-    """Trim one part, where measure(code, current) returns outp - outn in volts."""
+    """Trim one part, where measure(code, current, dcoc_en) returns outp - outn in volts."""
     figures = {}
     readings = []
 

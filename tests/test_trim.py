@@ -9,6 +9,9 @@ from piarxtia.trim import TrimError
 
 OFFSET_V = 0.012
 
+# The closed offset loop leaves this much of the offset and of the slope
+LOOP_GAIN = 150
+
 # Compress the gain by 1 % at the trim currents. The two-point slope of
 # v = I R (1 + COMPRESSION I) is R (1 + COMPRESSION (10 uA + 40 uA)).
 COMPRESSION = -200.0
@@ -22,8 +25,9 @@ def table_ratio(code):
 def network(r8):
     """Known-answer load whose default code has the transimpedance r8 at zero current."""
 
-    def measure(code, current):
-        return OFFSET_V + current * r8 * table_ratio(code) * (1 + COMPRESSION * current)
+    def measure(code, current, dcoc_en):
+        volts = OFFSET_V + current * r8 * table_ratio(code) * (1 + COMPRESSION * current)
+        return volts / (1 + LOOP_GAIN) if dcoc_en else volts
 
     return measure
 
@@ -40,10 +44,11 @@ def network_for_default(tz_default_dbohm):
 def table_network(figures_dbohm, calls=None):
     """Linear network that reads figures_dbohm[code] and logs the codes it is asked for."""
 
-    def measure(code, current):
+    def measure(code, current, dcoc_en):
         if calls is not None:
             calls.append(code)
-        return OFFSET_V + current * 10 ** (figures_dbohm[code] / 20)
+        volts = OFFSET_V + current * 10 ** (figures_dbohm[code] / 20)
+        return volts / (1 + LOOP_GAIN) if dcoc_en else volts
 
     return measure
 
@@ -202,7 +207,7 @@ def test_inverted_table_is_caught(monkeypatch):
 
 
 def scaled(measure, factor):
-    return lambda code, current: factor * measure(code, current)
+    return lambda code, current, dcoc_en: factor * measure(code, current, dcoc_en)
 
 
 @pytest.mark.parametrize("factor, message", [(0.5, "window"), (2.0, "window"), (-1.0, "not positive")])
@@ -215,12 +220,12 @@ def test_scaled_readings_raise(factor, message):
 def test_swapped_outputs_raise():
     measure = network_for_code(8)
     with pytest.raises(TrimError, match="not positive"):
-        trim.trim(lambda code, current: OFFSET_V - (measure(code, current) - OFFSET_V))
+        trim.trim(lambda code, current, dcoc_en: OFFSET_V - (measure(code, current, dcoc_en) - OFFSET_V))
 
 
 def test_flat_output_raises():
     with pytest.raises(TrimError, match="not positive"):
-        trim.trim(lambda code, current: 0.2)
+        trim.trim(lambda code, current, dcoc_en: 0.2)
 
 
 BAD_VALUES = [float("nan"), float("inf"), float("-inf"), None, "0.05", True]
@@ -231,8 +236,8 @@ BAD_VALUES = [float("nan"), float("inf"), float("-inf"), None, "0.05", True]
 def test_bad_reading_raises(bad, where):
     measure = network_for_code(11)
 
-    def corrupted(code, current):
-        return bad if (code, current) == where else measure(code, current)
+    def corrupted(code, current, dcoc_en):
+        return bad if (code, current) == where else measure(code, current, dcoc_en)
 
     print(f"reading {bad!r} at code {where[0]}, {where[1] * 1e6:g} uA must be refused")
     with pytest.raises(TrimError, match="reading"):
@@ -241,7 +246,7 @@ def test_bad_reading_raises(bad, where):
 
 def test_bad_reading_in_transimpedance_raises():
     with pytest.raises(TrimError):
-        trim.transimpedance(lambda code, current: None, 8)
+        trim.transimpedance(lambda code, current, dcoc_en: None, 8)
 
 
 @pytest.mark.parametrize("tz_default", [56.4, 62.9, 50.0, 70.0])
@@ -360,3 +365,45 @@ def test_limit_depends_on_side():
     assert trim.trim(table_network(below)).code == 5
     with pytest.raises(TrimError, match="from target"):
         trim.trim(table_network(above))
+
+
+# Mode of the readings
+
+
+def test_readings_are_asked_for_in_the_dc_coupled_mode():
+    modes = []
+    measure = network_for_code(11)
+
+    def logged(code, current, dcoc_en):
+        modes.append(dcoc_en)
+        return measure(code, current, dcoc_en)
+
+    result = trim.trim(logged)
+    print(f"{len(modes)} readings, modes {sorted(set(modes))}")
+    assert result.code == 11
+    assert modes and set(modes) == {0}
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_reading_with_the_loop_closed_raises(code):
+    measure = network_for_code(code)
+    print(f"a tester that leaves the loop closed on a code {code} part must be told so")
+    with pytest.raises(TrimError, match="closed offset loop"):
+        trim.trim(lambda code, current, dcoc_en: measure(code, current, 1))
+
+
+@pytest.mark.parametrize("ohm, message", [
+    (0.5 * trim.LOOP_SLOPE_OHM, "closed offset loop"),
+    (-0.5 * trim.LOOP_SLOPE_OHM, "closed offset loop"),
+    (1.5 * trim.LOOP_SLOPE_OHM, "window"),
+    (-1.5 * trim.LOOP_SLOPE_OHM, "not positive"),
+])
+def test_loop_slope_bound(ohm, message):
+    print(f"slope {ohm:.1f} Ohm, the bound {trim.LOOP_SLOPE_OHM:.1f} Ohm")
+    with pytest.raises(TrimError, match=message):
+        trim.trim(lambda code, current, dcoc_en: OFFSET_V + current * ohm)
+
+
+def test_loop_slope_bound_value():
+    # A tenth of 56.5 dBOhm
+    assert trim.LOOP_SLOPE_OHM == pytest.approx(66.83, abs=0.01)

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""piarxtia offset loop bench"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from piarxtia import loop  # noqa: E402
+from run import (BenchError, DECKS, bench_code, control, execute, expect, figure, log,  # noqa: E402
+                 place_deck, set_parameter)
+
+LEVELS = ("vp", "vn", "vsrep", "vvref")
+
+
+def chain_levels(corner, code):
+    """outp, outn, srep and vref of the whole chain in the receiver mode, for the load deck."""
+    body = "\n".join([
+        "IPD vdd pda dc {iavg}",
+        control("op", 'echo "r_vp = $&v(outp)"', 'echo "r_vn = $&v(outn)"',
+                'echo "r_vsrep = $&v(xdut.srep)"', 'echo "r_vvref = $&v(xdut.vref)"'),
+    ])
+    text = corner.deck(f".param iavg={corner.iavg:.6g}\n{body}", code)
+    values, _ = corner.ngspice(text, "dcoc_levels")
+    return dict(zip(LEVELS, expect(values, LEVELS, "dcoc levels")))
+
+
+def sense_load(corner, code):
+    """Capacitance and resistance that the sense network puts on outp at 1 GHz."""
+    levels = chain_levels(corner, code)
+    text = (DECKS / "dcoc_load.sp").read_text()
+    line = " ".join(f"{name}={value:.6g}" for name, value in levels.items())
+    pattern = ".param vp=0.77 vn=0.77 vsrep=0.42 vvref=1.2"
+    if text.count(pattern) != 1:
+        raise BenchError("dcoc_load.sp has no single line of default levels to replace")
+    text = text.replace(pattern, f".param {line}")
+    deck = place_deck(text, corner.header, corner.netlist, code, corner.iavg)
+    values, _ = corner.ngspice(deck, "dcoc_load")
+    return expect(values, ["load_ff", "load_kohm"], "dcoc load")
+
+
+def bench_dcoc(corner):
+    code = bench_code(corner)
+    log(f"offset loop at {corner.iavg * 1e6:g} uA: residual 198 us after dcoc_en rises, low corner from AC")
+    values, _ = corner.run_deck(DECKS / "dcoc.sp", code, "dcoc")
+    held, offset, drift, _ = expect(values, ["held_mv", "offset_signed_mv", "drift_mv", "done"], "dcoc")
+    figure("code", code)
+    figure("offset_mv", abs(offset))
+    figure("offset_signed_mv", offset)
+    figure("held_mv", held)
+    figure("drift_mv", drift)
+
+    # A loop with the wrong sign has no low corner, which leaves the corner row without a figure
+    corner_hz, peaking = loop.low_corner(*loop.read_response(corner.folder / "dcoc_ac.txt"))
+    if corner_hz is None:
+        log("no low corner: the transimpedance never rises through its 1 MHz level less 3 dB")
+    else:
+        figure("corner_khz", corner_hz / 1e3)
+    figure("peaking_db", peaking)
+
+    log("sense network on outp at 1 GHz, with outp, outn and srep held at the chain's levels")
+    load_ff, load_kohm = sense_load(corner, code)
+    figure("load_ff", load_ff)
+    figure("load_kohm", load_kohm)
+
+
+if __name__ == "__main__":
+    sys.exit(execute("dcoc", bench_dcoc, (loop.LoopError,)))

@@ -1,0 +1,42 @@
+* piarxtia offset loop
+.param code=8
+.param loop=1
+.param iavg=0
+.include $ROOT/ip/piarxtia.spice
+.include $ROOT/benches/fixture.spice
+
+* photodiode at its average current
+IPD vdd pda dc {iavg} ac 1
+
+.control
+set num_threads=1
+
+* residual offset after dcoc_en rises at 2 us from the DC-coupled operating point
+let high = @ven[dc]
+let enable = vector(6)
+let enable[0] = 0
+let enable[1] = 0
+let enable[2] = 2e-6
+let enable[3] = 0
+let enable[4] = 2.1e-6
+let enable[5] = high
+alter @ven[pwl] = enable
+tran 50n 200u 0 200n
+let vd = v(outp) - v(outn)
+meas tran held find vd at=1.9e-6
+meas tran earlier avg vd from=170e-6 to=180e-6
+meas tran final avg vd from=190e-6 to=200e-6
+let held_mv = held * 1e3
+let offset_signed_mv = final * 1e3
+let drift_mv = (final - earlier) * 1e3
+echo "r_held_mv = $&held_mv"
+echo "r_offset_signed_mv = $&offset_signed_mv"
+echo "r_drift_mv = $&drift_mv"
+
+* transimpedance in the receiver mode, for the loop's low corner
+ac dec 20 100 10e6
+let tz = db(v(outp) - v(outn))
+wrdata dcoc_ac.txt tz
+echo "r_done = 1"
+.endc
+.end

@@ -1,7 +1,8 @@
 # piarxtia
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := trim eye bw zin noise power
+TYPICAL := trim eye bw zin noise op supply power model dcoc cid settle
+JOBS ?= $(shell nproc)
 
 .PHONY: setup typical test unit signoff pending gmid sizing plots corners clean
 
@@ -9,16 +10,23 @@ TYPICAL := trim eye bw zin noise power
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest gdstk
 
-# Main job: the whole circuit at the typical corner
+# Main job: every bench once at the typical corner, without mismatch samples, side by side
 typical: setup layout model
+	@mkdir -p build/typical
+	@rm -f build/typical/*.log build/typical/status
+	@printf '%s\n' $(TYPICAL) | xargs -P $(JOBS) -I BENCH sh -c \
+		'signoff sim signoff/piarxtia.toml BENCH --corner tt --samples 0 > build/typical/BENCH.log 2>&1; echo "BENCH $$?" >> build/typical/status'
 	@for bench in $(TYPICAL); do \
-		signoff sim signoff/piarxtia.toml $$bench --corner tt || exit 1; \
+		echo "== $$bench"; grep -E "^($$bench tt|row) " build/typical/$$bench.log; \
 	done
+	@failed=$$(awk '$$2 != 0 {print $$1}' build/typical/status); \
+		test $$(wc -l < build/typical/status) -eq $(words $(TYPICAL)) || { echo "a bench gave no status"; exit 1; }; \
+		test -z "$$failed" || { echo "benches with a missed or unmeasured row: $$failed (logs in build/typical)"; exit 1; }
 
 # Tests: unit tests, then every sign-off configuration
 test: setup unit signoff pending
 
-unit:
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -89,3 +89,27 @@ With the slip, code 8 read 55.5 dBOhm at ff_cold, below the trim window, and the
 ## The model bench stopped on the slipped circuit
 
 On the copy with the CG length slip, the linear fit that starts the transimpedance fit put one pole in the right half plane, and the bench stopped with an error instead of fitting the slower response. A fit that fails on an unusual but real circuit hides what the model would show. An unstable pole of the linear fit is now reflected into the left half plane before the refinement, as vector fitting does. The slipped circuit then fits within 0.054 dB at tt, with rin 238 Ohm against 92.5 Ohm and a -3 dB frequency of 789 MHz against 2045 MHz. On the nominal circuit the linear fit has no unstable pole at any corner, so its figures do not change.
+
+## A pfet_01v8 sense pair has no room at 0.51 V
+
+The offset loop's sense pair sees the output common mode, 0.51 V at ss_cold. A pfet_01v8 of 14 um length has a threshold of 1.05 V at tt and 1.15 V at ss_cold in this kit (an op sweep of V_th against length), so its source would need 1.7 V at ss_cold, above the supply. The first cut put its tail into triode even at tt (0.07 V across it). The pair, its tail and the injection mirror are pfet_01v8_lvt (0.45 V at tt, 0.67 V at ss_cold). The lvt's matching constant is nearly twice the pfet_01v8's, so the pair grew to 704 um2 a side for 0.58 mV sigma.
+
+## The simple load mirror left a loop gain of 40
+
+With a plain nfet mirror of 15 um length under the sense pair, the mirror's output conductance at 0.1 uA (2.5 nS a finger) set the integrator node's resistance, the amplifier's gain was 127, and the loop gain 41, so 1.3 to 2.5 mV remained at tt. A wide-swing cascode on the mirror leaves the pair's own output conductance at the node, and the pair's length went to 20 um. The loop gain is now about 165 at tt and the residual under 0.7 mV at every corner.
+
+## The mirror's pole peaked the high-pass
+
+At 0.2 uA of tail the low corner was 8 kHz, under the 10 kHz floor. Raising the tail to 0.6 uA moved it to 20 kHz but the transimpedance then peaked 1.1 dB near 100 kHz. A loop-gain run showed 37 degrees of lag at 100 kHz past the integrator's 90: half from the reference filter's 320 kHz pole, half from the big load mirror's pole and the sense resistors. A 62 kOhm resistor in series with the 8 pF integrator puts a zero on the reference filter's pole, the sense resistors went from 95 to 47 kOhm and the mirror from 300 to 150 um2 a side. Peaking is now 0.3 to 0.66 dB over the corners.
+
+## The injection ran out of range at the slow corners
+
+With a pfet_01v8 mirror above the V-to-I device, the mirror's 1.15 V threshold at ss_cold left the V-to-I device in triode, and the loop stopped correcting above 25 uA (27 mV left at 50 uA). With the mirror in lvt the hot corners still failed (4 to 6.5 mV at 50 uA), because the integrator node climbed to within 0.15 V of the pair's tail and the pair's drain conductance rose eightfold. The V-to-I device was widened and its degeneration cut from 12 to 9 kOhm, which lowers the integrator node, and the pair's n-well was moved from its source to vdd, which raises its threshold by body effect and its tail by about 0.1 V. The loop now covers -40 to +90 uA at every corner with at most 1.5 mV left.
+
+## The sense current shifted the gain in the DC-coupled mode
+
+In the DC-coupled mode the integrator node is held on the injection reference through a switch. The first switch had about 15 kOhm, and the sense amplifier's output current, which follows the output, moved the injection by 0.4 uA between the trim's two readings, so the trimmed transimpedance read 0.11 dB low. Turning the sense amplifier off in that mode left its cascode bias floating, and the trim's operating point at ss stopped on a singular matrix. The amplifier now stays on, a wide switch holds the node (0.01 dB), and the pair's gates are joined in that mode, so the open-loop amplifier stays linear. A 20 um long cascode-bias diode still gave a singular matrix during gmin stepping at ss, which its 8 um length does not.
+
+## The swapped-sense fault first crashed the bench
+
+With the sense inputs swapped the transimpedance has no low corner, and the loop bench's ngspice measure of the corner failed before the residual was printed, so the fault would have counted as a crash. The bench now runs the transient first and reads the corner in Python from the AC curve (piarxtia/loop.py), and a missing corner leaves only that row without a figure. The fault then reads 74 to 250 mV at tt.

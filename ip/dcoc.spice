@@ -10,9 +10,9 @@ XRSP1 outp sp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ short head segment, so
 XRSP2 sp gp vss sky130_fd_pr__res_high_po w=0.35 l=30 $ pole with the pair's gates near 1 MHz, 50 times the loop's corner
 XRSN1 outn sn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matched to XRSP1
 XRSN2 sn gn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ matched to XRSP2
+XMSH gp enb gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ joins the pair's gates in the DC-coupled mode, so the open-loop sense amplifier stays linear and its diode side never starves
 
 * sense amplifier bias from the 2.5 uA that bias sinks at ibt
-XMOFF ibt dcoc_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in the DC-coupled mode, so no sense current flows through the hold switch and shifts the injection
 XMPB ibt ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ lvt, since the pfet_01v8 needs 1.2 V of V_SG at ss_cold
 XMPT tail ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 0.4 uA tail, sets the loop's corner near 20 kHz with the 8 pF integrator
 XMPC vbn ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA into the cascode bias
@@ -42,7 +42,7 @@ XML2A nc na vss vss sky130_fd_pr__nfet_01v8 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps
 XML2B nc na vss vss sky130_fd_pr__nfet_01v8 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC1 na vbn nb vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the cascodes leave the pair's output conductance alone at y, a DC gain near 500
 XMC2 y vbn nc vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, so vbn sits above a cascode's V_GS by the room that XML1 and XML2 need
+XMB vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, so vbn sits above a cascode's V_GS by the room that XML1 and XML2 need
 
 * integrator
 XCI yz vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, within the 10 pF budget
@@ -63,8 +63,8 @@ XMPM nv nv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58
 XMPI srep nv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5 $ 0 to 140 uA, net -40 to +90 uA with XMNS
 
 * hold switch, the integrator on the reference gate while dcoc_en is low
-XMHN y enb idc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to keep its leakage into y small when hot
-XMHP y dcoc_en idc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHN y enb idc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the sense current that it carries in the DC-coupled mode moves the gain by 0.01 dB
+XMHP y dcoc_en idc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, since y sits near 0.6 V
 
 * wire loads, estimated, drop when drawn
 CWOP outp vss 2f

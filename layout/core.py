@@ -1,4 +1,5 @@
 # piarxtia core layout
+import math
 import os
 
 import gdstk
@@ -30,6 +31,22 @@ MOS_IMPLANT = {
     "pfet_01v8": "psdm",
 }
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# Average current limits at Tj = 90 C from the kit's sky130_fd_sc_hd__nom.tlef, in mA a cut and mA/um.
+# Every array and strap is drawn for twice its current, because the limits fall at 125 C.
+CUT_LIMIT = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
+WIDTH_LIMIT = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}
+DERATE = 2.0
+
+# Sizing currents in mA: the largest that the op bench gives at any corner and code
+# (tests/cases/layout_currents.txt), plus 10 %
+SIZING = {
+    "cg": 0.74,
+    "sink": 0.19,
+    "fixed": 0.37,
+    "branch": (0.05, 0.09, 0.15, 0.25),
+    "side": 0.9,
+}
 
 
 def snap(value):
@@ -71,6 +88,43 @@ def via_stack(cell, x0, y0, x1, y1, bottom="met1", top="met2"):
         else:
             cut_array(cell, cut, x0, y0, x1, y1, size, spacing, along, across)
     return (x0, y0, x1, y1)
+
+
+def cuts_needed(cut, current):
+    return max(1, math.ceil(DERATE * current / CUT_LIMIT[cut] - 1e-9))
+
+
+def width_needed(metal, current):
+    """Narrowest strap of a metal for a current, in steps of 0.05 um."""
+    return round(math.ceil(DERATE * current / WIDTH_LIMIT[metal] / 0.05 - 1e-9) * 0.05, 3)
+
+
+def cut_count(x0, y0, x1, y1, metal):
+    """Cuts that via_stack draws in the box from metal to the one above."""
+    cut, size, spacing, across, along = CUTS[metal]
+    inset_x, inset_y = (across, along) if x1 - x0 <= y1 - y0 else (along, across)
+
+    def fit(span, inset):
+        span -= 2 * inset
+        return 0 if span < size - 1e-9 else int((span - size) / (size + spacing) + 1e-9) + 1
+
+    return fit(x1 - x0, inset_x) * fit(y1 - y0, inset_y)
+
+
+def sized_stack(cell, x, y, current, bottom, top, width=None, height=None, least=0.4):
+    """Via stack centred on (x, y) with enough cuts at every level for the current.
+
+    A given width leaves the height to grow, a given height the width; neither is under least.
+    """
+    low, high = METALS.index(bottom), METALS.index(top)
+    for step in range(int(round(least / 0.05)), 400):
+        size = step * 0.05
+        w, h = (width, size) if height is None else (size, height)
+        box = (snap(x - w / 2), snap(y - h / 2), snap(x + w / 2), snap(y + h / 2))
+        if all(cut_count(*box, METALS[index]) >= cuts_needed(CUTS[METALS[index]][0], current)
+               for index in range(low, high)):
+            return via_stack(cell, *box, bottom, top)
+    raise ValueError(f"no via stack carries {current} mA")
 
 
 def port(cell, name, layer, box):
@@ -344,41 +398,59 @@ def draw_postamp(lib, schematic=os.path.join(ROOT, "ip", "postamp.spice")):
     if m1["w"] < 3.2 or mt1["w"] < 3.0:
         raise SystemExit("error: the pair needs w of 3.2 um and the tails 3 um to carry their tracks")
     cell = lib.new_cell("postamp")
+    side = SIZING["side"]
 
     # Size the outline from the tail row
     tail_fingers = 2 * tail_m + 2
     xt = snap(-mos_width(mt1["l"], tail_fingers) / 2)
     edge = snap(-xt + 0.65)
     tw = mt1["w"]
-    yt = 0.81
+
+    # Return vss on a bus along the bottom, its p-tap strip just under the tails
+    bus_h = max(width_needed("met1", 2 * side), 0.41)
+    bus = rect(cell, "met1", -edge, 0, edge, bus_h)
+    tap_strip(cell, -edge, bus_h - 0.41, edge, bus_h)
+    yt = snap(bus_h + 0.35)
 
     # Draw the tails, one drain per finger pair in ABBA, a dummy finger at each end
     tail_gates = ["dummy"] + ["vtail"] * (2 * tail_m) + ["dummy"]
     tail = mos_row(cell, xt, yt, "nfet_01v8", tw, mt1["l"], tail_fingers, gate_groups=tail_gates)
     drains = dict(zip(range(2, 2 * tail_m + 1, 2), abba(tail_m)))
-    tail_track = {"A": yt + tw - 1.0, "B": yt + tw - 2.0}
-    low_strip = tap_strip(cell, -edge, 0, edge, 0.41)
+
+    # Tail tracks hold two rows of via2 where s1 and s2 land
+    tail_h = max(width_needed("met2", side), 0.8)
+    tail_track = {"A": snap(yt + tw - 0.9), "B": snap(yt + tw - 1.3 - tail_h)}
     for column, strap in enumerate(tail["sd"]):
         if column in drains:
             yc = tail_track[drains[column]]
-            via_stack(cell, strap[0], yc - 0.3, strap[2], yc + 0.3, "met1", "met2")
+            via_stack(cell, strap[0], yc - tail_h / 2, strap[2], yc + tail_h / 2, "met1", "met2")
         else:
-            rect(cell, "met1", strap[0], low_strip[1], strap[2], strap[1] + 0.1)
+            rect(cell, "met1", strap[0], bus[1], strap[2], strap[1] + 0.1)
     first, last = tail["sd"][2], tail["sd"][2 * tail_m]
     for yc in tail_track.values():
-        rect(cell, "met2", first[0], yc - 0.3, last[2], yc + 0.3)
-    dummies = [box for label, side, box in tail["gates"] if label == "dummy"]
+        rect(cell, "met2", first[0], yc - tail_h / 2, last[2], yc + tail_h / 2)
+    dummies = [box for label, _, box in tail["gates"] if label == "dummy"]
     tie_dummy_gate(cell, dummies[0], tail["sd"][0])
     tie_dummy_gate(cell, dummies[-1], tail["sd"][-1])
-    vtail = next(box for label, side, box in tail["gates"] if label == "vtail")
+    vtail = next(box for label, _, box in tail["gates"] if label == "vtail")
 
-    # Lay the degeneration resistor across the centre line, s1 on the left
+    # Put a p-tap strip over the tails, clear of their gate contacts
+    upper_strip = tap_strip(cell, -edge, yt + tw + 0.75, edge, yt + tw + 1.16)
+
+    # Place the capacitor above the tails, off every matched row
+    cap_w, cap_l = cs["w"], cs["l"]
+    y_cap = snap(yt + tw + 1.16 + 0.6)
+    plates = cap_mim(cell, snap(-cap_w / 2), y_cap, cap_w, cap_l)
+
+    # s1 and s2 run up either side of the capacitor, s1 clear of capm by the 1.34 um that unrelated met3 needs
+    line_w = max(width_needed("met3", side), 0.8)
+    line_x = snap(cap_w / 2 + 1.34 + line_w / 2 + 0.05)
+
+    # Lay the degeneration resistor across the centre line above the capacitor, s1 on the left
     rs_half = max(rs["w"] / 2 + 0.2, 0.635)
-    y_rs = snap(yt + tw + 0.96 + rs_half)
+    y_rs = snap(y_cap + cap_l + 1.0 + rs_half)
     rs_heads = res_high_po(cell, 0, y_rs, rs["w"], rs["l"], vertical=False)
     hc = snap((rs_heads[1][0] + rs_heads[1][2]) / 2)
-    for x in (-hc, hc):
-        via_stack(cell, x - 0.4, y_rs - 0.4, x + 0.4, y_rs + 0.4, "met1", "met3")
 
     # Draw the pair in two-finger units, ABBA, with a dummy unit at each end
     pw, pl = m1["w"], m1["l"]
@@ -386,6 +458,9 @@ def draw_postamp(lib, schematic=os.path.join(ROOT, "ip", "postamp.spice")):
     yp = snap(y_rs + rs_half + 1.31)
     unit = mos_width(pl, 2)
     order = ["dummy"] + abba(pair_m) + ["dummy"]
+    pair_h = max(width_needed("met2", side), 0.5)
+    if pair_h > pw / 4 - 0.2:
+        raise SystemExit("error: the pair's four tracks do not fit across its width")
     pair_track = {"s2": yp + pw / 8, "s1": yp + 3 * pw / 8, "vdp": yp + 5 * pw / 8, "vdn": yp + 7 * pw / 8}
     gate_track = {"A": yp + pw + 1.0, "B": yp + pw + 1.8}
     nets = {"A": ("s1", "vdn"), "B": ("s2", "vdp")}
@@ -403,7 +478,7 @@ def draw_postamp(lib, schematic=os.path.join(ROOT, "ip", "postamp.spice")):
         source, drain = nets[kind]
         for column, strap in enumerate(row["sd"]):
             yc = pair_track[drain if column == 1 else source]
-            via_stack(cell, strap[0], yc - 0.25, strap[2], yc + 0.25, "met1", "met2")
+            via_stack(cell, strap[0], yc - pair_h / 2, strap[2], yc + pair_h / 2, "met1", "met2")
         xc = snap((gate[0] + gate[2]) / 2)
         yc = gate_track[kind]
         rect(cell, "met1", xc - 0.13, gate[1], xc + 0.13, yc + 0.25)
@@ -412,25 +487,28 @@ def draw_postamp(lib, schematic=os.path.join(ROOT, "ip", "postamp.spice")):
     rect(cell, "nsdm", -row_x - 0.125, yp - 0.125, row_x + 0.125, yp + pw + 0.125)
     x_first, x_last = units[0]["sd"][0][0], units[-1]["sd"][2][2]
     for yc in pair_track.values():
-        rect(cell, "met2", x_first, yc - 0.25, x_last, yc + 0.25)
+        rect(cell, "met2", x_first, yc - pair_h / 2, x_last, yc + pair_h / 2)
     for yc in gate_track.values():
         rect(cell, "met2", x_first, yc - 0.25, x_last, yc + 0.25)
 
-    # Run mirrored source lines from the pair through the tails to the capacitor
-    cap_top = snap(yt + tw - 3.75)
-    cap_w, cap_l = cs["w"], cs["l"]
-    plates = cap_mim(cell, snap(-cap_w / 2), snap(cap_top - cap_l), cap_w, cap_l)
-    top_of_lines = pair_track["s1"] + 0.25
-    for x, net in ((-hc, "s1"), (hc, "s2")):
-        bottom = cap_top + 1.45 if net == "s1" else plates["bottom"][3] - 0.2
-        rect(cell, "met3", x - 0.4, bottom, x + 0.4, top_of_lines)
-        yc = pair_track[net]
-        via_stack(cell, x - 0.4, yc - 0.25, x + 0.4, yc + 0.25, "met2", "met3")
-        yc = tail_track["A" if net == "s1" else "B"]
-        via_stack(cell, x - 0.4, yc - 0.3, x + 0.4, yc + 0.3, "met2", "met3")
-    # Stop s1 short of the bottom plate, since other met3 must keep 1.34 um from capm
-    via_stack(cell, -hc - 0.4, cap_top + 1.45, -hc + 0.4, cap_top + 2.25, "met3", "met4")
-    rect(cell, "met4", -hc - 0.4, plates["top"][3] - 0.5, -hc + 0.4, cap_top + 2.25)
+    # Run s1 and s2 as mirror images from the tail tracks to the pair tracks
+    for sign, net, kind in ((-1, "s1", "A"), (1, "s2", "B")):
+        x = sign * line_x
+        bottom, top = tail_track[kind], pair_track[net]
+        rect(cell, "met3", x - line_w / 2, bottom - tail_h / 2, x + line_w / 2, top + pair_h / 2)
+        sized_stack(cell, x, bottom, side, "met2", "met3", height=tail_h, least=line_w)
+        sized_stack(cell, x, top, side, "met2", "met3", height=pair_h, least=line_w)
+
+        # Join the resistor head in met2
+        via_stack(cell, sign * hc - 0.4, y_rs - 0.4, sign * hc + 0.4, y_rs + 0.4, "met1", "met2")
+        rect(cell, "met2", min(x, sign * hc), y_rs - 0.4, max(x, sign * hc), y_rs + 0.4)
+        via_stack(cell, x - line_w / 2, y_rs - 0.4, x + line_w / 2, y_rs + 0.4, "met2", "met3")
+
+    # Join the plates level with each other: s1 to the top plate in met4, s2 to the bottom plate in met3
+    y_join = snap(y_cap + cap_l / 2)
+    via_stack(cell, -line_x - line_w / 2, y_join - 0.4, -line_x + line_w / 2, y_join + 0.4, "met3", "met4")
+    rect(cell, "met4", -line_x - line_w / 2, y_join - 0.4, plates["top"][0] + 0.5, y_join + 0.4)
+    rect(cell, "met3", plates["bottom"][2] - 0.5, y_join - 0.4, line_x + line_w / 2, y_join + 0.4)
 
     # Loads on top in ABBA between dummies, each unit dropped to its drain track
     rl_w, rl_l = rl1["w"], rl1["l"]
@@ -438,20 +516,20 @@ def draw_postamp(lib, schematic=os.path.join(ROOT, "ip", "postamp.spice")):
     y_rl = snap(gate_track["B"] + 0.75 + snap(rl_l) / 2 + 2.28)
     order = abba(2 * load_m)
     outer = len(order) + 1
+    vdd_h = width_needed("met2", 2 * side)
     drops = {}
     for k, kind in enumerate(order):
         x = snap((2 * k + 1 - len(order)) * a)
         net = "vdn" if kind == "A" else "vdp"
         lower, upper = res_high_po(cell, x, y_rl, rl_w, rl_l)
         hy = snap((lower[1] + lower[3]) / 2)
-        via_stack(cell, x - 0.4, hy - 0.4, x + 0.4, hy + 0.4, "met1", "met3")
+        head = sized_stack(cell, x, hy, side / load_m, "met1", "met3", width=0.8)
         yc = pair_track[net]
-        rect(cell, "met3", x - 0.4, yc - 0.25, x + 0.4, hy + 0.4)
-        via_stack(cell, x - 0.4, yc - 0.25, x + 0.4, yc + 0.25, "met2", "met3")
-        drops.setdefault(net, (x - 0.4, yc - 0.25, x + 0.4, yc + 0.25))
+        rect(cell, "met3", x - 0.4, yc - pair_h / 2, x + 0.4, head[3])
+        drops.setdefault(net, sized_stack(cell, x, yc, side / load_m, "met2", "met3", height=pair_h, least=0.8))
         hy = snap((upper[1] + upper[3]) / 2)
-        via_stack(cell, x - 1.0, hy - 0.5, x + 1.0, hy + 0.5, "met1", "met2")
-    vdd = rect(cell, "met2", -(outer - 2) * a - 1.0, hy - 0.5, (outer - 2) * a + 1.0, hy + 0.5)
+        via_stack(cell, x - 1.0, hy - vdd_h / 2, x + 1.0, hy + vdd_h / 2, "met1", "met2")
+    vdd = rect(cell, "met2", -(outer - 2) * a - 1.0, hy - vdd_h / 2, (outer - 2) * a + 1.0, hy + vdd_h / 2)
     rpm_y = snap(rl_l) / 2 + 2.28
     rect(cell, "rpm", -outer * a - rl_w / 2 - 0.2, y_rl - rpm_y, outer * a + rl_w / 2 + 0.2, y_rl + rpm_y)
     for sign in (-1, 1):
@@ -462,12 +540,12 @@ def draw_postamp(lib, schematic=os.path.join(ROOT, "ip", "postamp.spice")):
 
     # Join the substrate ties down both sides
     for sign in (-1, 1):
-        rect(cell, "met1", sign * edge, low_strip[1], sign * (edge - 0.3), y_rl + 0.3)
-        for strip in (low_strip, mid_strip):
+        rect(cell, "met1", sign * edge, bus[1], sign * (edge - 0.3), y_rl + 0.3)
+        for strip in (upper_strip, mid_strip):
             rect(cell, "met1", sign * edge, strip[1], sign * (edge - 0.5), strip[3])
 
     # Label the ports
-    port(cell, "vss", "met1", (-1.0, low_strip[1], 1.0, low_strip[3]))
+    port(cell, "vss", "met1", (-1.0, bus[1], 1.0, bus[3]))
     port(cell, "vtail", "met1", (vtail[0], vtail[1], vtail[0] + 1.0, vtail[3]))
     for net, kind, x in (("vcg", "A", x_first), ("vref", "B", x_last - 1.0)):
         yc = gate_track[kind]
@@ -498,20 +576,14 @@ def draw_frontend(library):
             if int(switch[bit, side].get("m", 1)) != 2 ** bit:
                 raise SystemExit(f"error: XMSW{bit}{side} needs m={2 ** bit}, the switch row is drawn binary")
     cg_m, sink_m, fix_m = (int(device["I"].get("m", 1)) for device in (cg, sink, fixed))
-    if cg_m % 4 or sink_m % 2 or fix_m % 2:
-        raise SystemExit("error: the CG devices, the sinks and the fixed legs are drawn in ABBA, so m must pair up")
+    if cg_m % 8 or sink_m % 2 or fix_m % 2:
+        raise SystemExit("error: the CG devices are drawn in four-finger units in ABBA, the sinks and the fixed "
+                         "legs in ABBA, so m must pair up")
     cell = library.new_cell("frontend")
     gap = 0.4
 
-    # CG units, two fingers each, ABBA, merged where neighbours match
-    pattern = "".join("ABBA"[k % 4] for k in range(cg_m))
-    units = []
-    for letter in pattern:
-        if units and units[-1][0] == letter:
-            units[-1] = (letter, units[-1][1] + 2)
-        else:
-            units.append((letter, 2))
-    units = [("dummy", 2)] + units + [("dummy", 2)]
+    # CG units of four fingers in ABBA, each on a diffusion of its own, so both sides have as many end fingers
+    units = [("dummy", 2)] + [(letter, 4) for letter in abba(cg_m // 2)] + [("dummy", 2)]
     cw, cl = cg["I"]["w"], cg["I"]["l"]
     widths = [mos_width(cl, fingers) for _, fingers in units]
     cg_half = snap((sum(widths) + gap * (len(units) - 1)) / 2)
@@ -534,25 +606,35 @@ def draw_frontend(library):
             return fixed["I"] if side == "vdd" else branch[0, "I"]
         return fixed[side] if name == "FIX" else branch[int(name[1]), side]
 
+    def load_current(name):
+        return SIZING["fixed"] / fix_m if name == "FIX" else SIZING["branch"][int(name[1])]
+
     strips = [(key, load_device(*key)) for key in loads]
     load_width = sum(device["w"] for _, device in strips) + 0.6 * (len(strips) - 1)
     edge = snap(max(cg_half, sink_half, load_width / 2) + 1.1)
 
-    # Substrate ties, bottom strip and both sides
-    bottom_tap = tap_strip(cell, -edge, 0, edge, 0.5)
+    # Return vss on a bus along the bottom, over its p-tap strip, and tie the substrate up both sides
+    bus = rect(cell, "met1", -edge, 0, edge, max(width_needed("met1", 2 * SIZING["cg"]), 0.5))
+    tap_strip(cell, -edge, 0, edge, 0.5)
     sink_w, sink_l = sink["I"]["w"], snap(sink["I"]["l"])
-    y_sink = snap(1.5 + 2.28 + sink_l / 2)
+    y_sink = snap(max(1.5, bus[3] + 0.3) + 2.28 + sink_l / 2)
     y_cg = snap(y_sink + sink_l / 2 + 2.28 + 1.5)
     y_load = snap(y_cg + cw + 2.0)
     load_top = snap(y_load + 2 * 2.28 + max(snap(device["l"]) for _, device in strips))
     side_taps = []
     for sign in (-1, 1):
         tap = tap_strip(cell, min(sign * edge, sign * (edge - 0.5)), 1.2, max(sign * edge, sign * (edge - 0.5)), load_top)
-        rect(cell, "met1", tap[0], bottom_tap[1], tap[2], tap[1] + 0.1)
+        rect(cell, "met1", tap[0], bus[1], tap[2], tap[1] + 0.1)
         side_taps.append(tap)
+
+    # Put a p-tap strip right under the CG row, whose middle is otherwise 15 um from the side taps
+    cg_tap = tap_strip(cell, -edge + 0.5, y_cg - 0.76, edge - 0.5, y_cg - 0.35)
+    rect(cell, "met1", -edge, cg_tap[1], edge, cg_tap[3])
 
     # CG rows, straps over the diffusion
     strap_h = min(0.7, snap(cw / 4 - 0.3))
+    if strap_h < width_needed("met2", SIZING["cg"]):
+        raise SystemExit("error: the CG straps are too narrow for the CG current")
     strap_y = {net: snap(y_cg + cw * (2 * k + 1) / 8) for k, net in enumerate(("in", "srep", "vrep", "vcg"))}
     nets = {"A": ("in", "vcg"), "B": ("srep", "vrep")}
     middle_y = snap(y_cg + cw / 2)
@@ -591,9 +673,7 @@ def draw_frontend(library):
             middle = row["sd"][1]
             rect(cell, "met1", middle[0], middle[3] - 0.1, middle[2], gate[3])
             for column in row["sd"]:
-                rect(cell, "met1", column[0], y_cg - 0.6, column[2], column[1] + 0.1)
-            tap = side_taps[0] if index == 0 else side_taps[1]
-            rect(cell, "met1", min(tap[0], row["sd"][0][0]), y_cg - 0.6, max(tap[2], row["sd"][-1][2]), y_cg - 0.3)
+                rect(cell, "met1", column[0], cg_tap[1], column[2], column[1] + 0.1)
             continue
         source, drain = nets[kind]
         column_nets = [source if column % 2 == 0 else drain for column in range(fingers + 1)]
@@ -609,13 +689,13 @@ def draw_frontend(library):
     first_gate, last_gate = active[0]["gates"][0][2], active[-1]["gates"][0][2]
     vg_bar = rect(cell, "met1", first_gate[0], first_gate[1], last_gate[2], first_gate[3])
 
-    # Join a resistor head to a CG strap in met3
-    def drop(x, head, net):
-        hy = snap((head[1] + head[3]) / 2)
-        via_stack(cell, x - 0.2, hy - 0.3, x + 0.2, hy + 0.3, "met1", "met3")
+    # Join a resistor head to a CG strap in met3, each array sized for the head's current
+    def drop(x, head, net, current):
+        stack = sized_stack(cell, x, snap((head[1] + head[3]) / 2), current, "met1", "met3",
+                            width=snap(head[2] - head[0]))
         strap = straps[net]
-        rect(cell, "met3", x - 0.2, min(hy - 0.3, strap[1]), x + 0.2, max(hy + 0.3, strap[3]))
-        via_stack(cell, x - 0.2, strap[1], x + 0.2, strap[3], "met2", "met3")
+        rect(cell, "met3", x - 0.2, min(stack[1], strap[1]), x + 0.2, max(stack[3], strap[3]))
+        sized_stack(cell, x, snap((strap[1] + strap[3]) / 2), current, "met2", "met3", height=strap_h)
 
     # Merge the rpm, psdm and npc of neighbouring strips, whose gaps are under the spacing rules
     def implants(x0, x1, y0, body_h, w):
@@ -624,16 +704,16 @@ def draw_frontend(library):
         rect(cell, "psdm", x0 - max(hw + 0.11, 0.285), y0 + 0.09, x1 + max(hw + 0.11, 0.285), y0 + body_h + 4.47)
         rect(cell, "npc", x0 - max(hw + 0.095, 0.27), y0 + 0.105, x1 + max(hw + 0.095, 0.27), y0 + body_h + 4.455)
 
-    # Sinks, ABBA between dummies, vss heads down to the tap strip
+    # Sinks, ABBA between dummies, vss heads down to the bus
     sink_nets = {"A": "in", "B": "srep"}
     for k, kind in enumerate(sink_order):
         x = snap((k - (len(sink_order) - 1) / 2) * sink_pitch)
         lower, upper = res_high_po(cell, x, y_sink, sink_w, sink_l)
-        rect(cell, "met1", lower[0], bottom_tap[1], lower[2], lower[1] + 0.2)
+        rect(cell, "met1", lower[0], bus[1], lower[2], lower[1] + 0.2)
         if kind == "dummy":
             rect(cell, "met1", lower[0], lower[1], lower[2], upper[3])
         else:
-            drop(x, upper, sink_nets[kind])
+            drop(x, upper, sink_nets[kind], SIZING["sink"])
     sink_x = snap((len(sink_order) - 1) / 2 * sink_pitch)
     implants(-sink_x, sink_x, snap(y_sink - sink_l / 2 - 2.28), sink_l, sink_w)
 
@@ -656,11 +736,12 @@ def draw_frontend(library):
 
         # Stop each drop at its own strap. Running the vcg drops on over the vrep strap evens
         # the lengths but adds 1.5 fF to both nets, whose loads match without it.
-        drop(xc, lower, "vcg" if side == "I" else "vrep")
-        hy = snap((upper[1] + upper[3]) / 2)
-        via_stack(cell, xc - 0.2, hy - 0.3, xc + 0.2, hy + 0.3, "met1", "met3")
+        current = load_current(name)
+        drop(xc, lower, "vcg" if side == "I" else "vrep", current)
+        stack = sized_stack(cell, xc, snap((upper[1] + upper[3]) / 2), current, "met1", "met3",
+                            width=snap(upper[2] - upper[0]))
         net = "vdd" if name == "FIX" else f"nb{name[1]}{side.lower()}"
-        rises.append((xc, hy - 0.3, net))
+        rises.append((xc, stack[1], net, current))
 
     # Tie the inner dummies to the vdd heads of the fixed legs beside them
     for index, (key, _) in enumerate(strips):
@@ -676,36 +757,57 @@ def draw_frontend(library):
     track_y = {net: snap(load_top + 1.0 + k * 0.8) for k, net in enumerate(track_nets)}
     y_switch = snap(track_y[track_nets[-1]] + 1.4)
 
-    # Switch row: one drain column per finger pair, the LSB fingers at the row ends
-    drains = ["0I", "3I", "3R", "3R", "3I", "2R", "2I", "1I", "1R", "2I", "2R", "3I", "3R", "3R", "3I", "0R"]
-    fingers = 2 * len(drains) - 2
-    labels = [drains[(finger + 1) // 2][0] for finger in range(fingers)]
+    # Switch row: two segments and two narrow islands, every bit in common centroid about the centre.
+    # A segment's end drains hold one finger each, which puts bit 1 in ABBA. Bit 0 has one finger a
+    # side, so it is drawn as two fingers of half width in the islands, and netgen adds them up.
     sw, sl = switch[0, "I"]["w"], switch[0, "I"]["l"]
-    row_w, dummy_w = mos_width(sl, fingers), mos_width(sl, 2)
-    switch_half = snap(row_w / 2 + gap + dummy_w)
-    main = mos_row(cell, snap(-row_w / 2), y_switch, "pfet_01v8", sw, sl, fingers, gate_groups=labels)
-    vdd_strap = (snap(y_switch + sw / 2 - 0.4), snap(y_switch + sw / 2 + 0.4))
-    track_x = [main["sd"][0][0], main["sd"][-1][2]]
-    for index, column in enumerate(main["sd"]):
-        if index % 2:
-            via_stack(cell, column[0], vdd_strap[0], column[2], vdd_strap[1], "met1", "met2")
+    segment = ["1I", "3I", "3R", "2I", "2R", "3R", "3I", "1R"]
+    island = ["0I", "0R"]
+    blocks = [("dummy", None), ("island", island), ("segment", segment),
+              ("segment", segment[::-1]), ("island", island[::-1]), ("dummy", None)]
+
+    def fingers_of(drains):
+        return 2 * len(drains) - 2 if drains else 2
+
+    def switch_labels(drains):
+        return [drains[(finger + 1) // 2][0] for finger in range(fingers_of(drains))]
+
+    block_widths = [mos_width(sl, fingers_of(drains)) for _, drains in blocks]
+    switch_half = snap((sum(block_widths) + gap * (len(blocks) - 1)) / 2)
+    vdd_h = width_needed("met2", 2 * SIZING["cg"])
+    vdd_strap = (snap(y_switch + sw / 2 - vdd_h / 2), snap(y_switch + sw / 2 + vdd_h / 2))
+    island_w = snap(sw / 2)
+    if island_w < vdd_h + 0.3:
+        raise SystemExit("error: the bit-0 islands are too narrow to hold the vdd strap")
+    track_x, gates = [], []
+    x = -switch_half
+    for (kind, drains), width in zip(blocks, block_widths):
+        x0 = snap(x)
+        x += width + gap
+        if kind == "dummy":
+            row = mos_row(cell, x0, y_switch, "pfet_01v8", sw, sl, 2)
+            middle, gate = row["sd"][1], row["gates"][0][2]
+            rect(cell, "met1", middle[0], middle[3] - 0.1, middle[2], gate[3])
+            for column in row["sd"]:
+                via_stack(cell, column[0], vdd_strap[0], column[2], vdd_strap[1], "met1", "met2")
             continue
-        bit, side = drains[index // 2]
-        ty = track_y[f"nb{bit}{side.lower()}"]
-        rect(cell, "met1", column[0], ty, column[2], column[1] + 0.1)
-        via_stack(cell, column[0], ty, column[2], ty + 0.4, "met1", "met2")
-    for sign in (-1, 1):
-        row = mos_row(cell, snap(sign * (row_w / 2 + gap) - (dummy_w if sign < 0 else 0)), y_switch,
-                      "pfet_01v8", sw, sl, 2)
-        middle, gate = row["sd"][1], row["gates"][0][2]
-        rect(cell, "met1", middle[0], middle[3] - 0.1, middle[2], gate[3])
-        for column in row["sd"]:
-            via_stack(cell, column[0], vdd_strap[0], column[2], vdd_strap[1], "met1", "met2")
+        w, y = (sw, y_switch) if kind == "segment" else (island_w, snap(y_switch + (sw - island_w) / 2))
+        row = mos_row(cell, x0, y, "pfet_01v8", w, sl, fingers_of(drains), gate_groups=switch_labels(drains))
+        gates += row["gates"]
+        for index, column in enumerate(row["sd"]):
+            if index % 2:
+                via_stack(cell, column[0], vdd_strap[0], column[2], vdd_strap[1], "met1", "met2")
+                continue
+            bit, side = drains[index // 2]
+            ty = track_y[f"nb{bit}{side.lower()}"]
+            rect(cell, "met1", column[0], ty, column[2], column[1] + 0.1)
+            via_stack(cell, column[0], ty, column[2], ty + 0.4, "met1", "met2")
+            track_x += [column[0], column[2]]
     rect(cell, "psdm", -switch_half - 0.125, y_switch - 0.125, switch_half + 0.125, y_switch + sw + 0.125)
 
     # Trim lines above the gates
     bus_y = {str(bit): snap(y_switch + sw + 1.0 + bit * 0.7) for bit in range(4)}
-    for label, side, gate in main["gates"]:
+    for label, side, gate in gates:
         xc = snap((gate[0] + gate[2]) / 2)
         rect(cell, "met1", xc - 0.13, gate[1], xc + 0.13, bus_y[label] + 0.4)
         via_stack(cell, xc - 0.13, bus_y[label], xc + 0.13, bus_y[label] + 0.4, "met1", "met2")
@@ -720,23 +822,23 @@ def draw_frontend(library):
     vdd = rect(cell, "met2", -tie_x - 0.5, vdd_strap[0], tie_x + 0.5, vdd_strap[1])
     rect(cell, "nwell", -tie_x - 0.9, y_switch - 0.6, tie_x + 0.9, y_switch + sw + 0.6)
 
-    # Risers from the load tops
-    for xc, y0, net in rises:
+    # Risers from the load tops, landing on arrays sized for their current
+    for xc, y0, net, current in rises:
         top = vdd if net == "vdd" else (0, track_y[net], 0, track_y[net] + 0.4)
         rect(cell, "met3", xc - 0.2, y0, xc + 0.2, top[3])
-        via_stack(cell, xc - 0.2, top[1], xc + 0.2, top[3], "met2", "met3")
-        track_x += [xc - 0.2, xc + 0.2]
+        sized_stack(cell, xc, snap((top[1] + top[3]) / 2), current, "met2", "met3", height=snap(top[3] - top[1]))
+        track_x += [xc - 0.4, xc + 0.4]
     for y in track_y.values():
         rect(cell, "met2", min(track_x), y, max(track_x), y + 0.4)
 
     # Ports
-    port(cell, "vss", "met1", (-1.0, bottom_tap[1], 1.0, bottom_tap[3]))
+    port(cell, "vss", "met1", (-1.0, bus[1], 1.0, bus[3]))
     for net in ("in", "srep", "vcg", "vrep"):
         strap = straps[net]
         port(cell, net, "met2", (strap[0], strap[1], strap[0] + 1.0, strap[3]))
     port(cell, "vg", "met1", (vg_bar[0], vg_bar[1], vg_bar[0] + 1.0, vg_bar[3]))
-    for label, bus in buses.items():
-        port(cell, f"trim{label}", "met2", (bus[0], bus[1], bus[0] + 1.0, bus[3]))
+    for label, bus_line in buses.items():
+        port(cell, f"trim{label}", "met2", (bus_line[0], bus_line[1], bus_line[0] + 1.0, bus_line[3]))
     port(cell, "vdd", "met2", (vdd[0], vdd[1], vdd[0] + 1.0, vdd[3]))
     return cell
 

@@ -42,8 +42,8 @@ DERATE = 2.0
 # (tests/cases/layout_currents.txt), plus 10 %
 SIZING = {
     "cg": 0.74,
-    "sink": 0.19,
-    "fixed": 0.37,
+    "sink_unit": 0.19,
+    "fixed_unit": 0.37,
     "branch": (0.05, 0.09, 0.15, 0.25),
     "side": 0.9,
 }
@@ -607,7 +607,7 @@ def draw_frontend(library):
         return fixed[side] if name == "FIX" else branch[int(name[1]), side]
 
     def load_current(name):
-        return SIZING["fixed"] / fix_m if name == "FIX" else SIZING["branch"][int(name[1])]
+        return SIZING["fixed_unit"] if name == "FIX" else SIZING["branch"][int(name[1])]
 
     strips = [(key, load_device(*key)) for key in loads]
     load_width = sum(device["w"] for _, device in strips) + 0.6 * (len(strips) - 1)
@@ -713,7 +713,7 @@ def draw_frontend(library):
         if kind == "dummy":
             rect(cell, "met1", lower[0], lower[1], lower[2], upper[3])
         else:
-            drop(x, upper, sink_nets[kind], SIZING["sink"])
+            drop(x, upper, sink_nets[kind], SIZING["sink_unit"])
     sink_x = snap((len(sink_order) - 1) / 2 * sink_pitch)
     implants(-sink_x, sink_x, snap(y_sink - sink_l / 2 - 2.28), sink_l, sink_w)
 
@@ -757,22 +757,20 @@ def draw_frontend(library):
     track_y = {net: snap(load_top + 1.0 + k * 0.8) for k, net in enumerate(track_nets)}
     y_switch = snap(track_y[track_nets[-1]] + 1.4)
 
-    # Switch row: two segments and two narrow islands, every bit in common centroid about the centre.
-    # A segment's end drains hold one finger each, which puts bit 1 in ABBA. Bit 0 has one finger a
-    # side, so it is drawn as two fingers of half width in the islands, and netgen adds them up.
+    # Switch row: two segments between single-finger islands, every bit in common centroid about the
+    # centre. A segment's end drains hold one finger each, which puts bit 1 in ABBA. Bit 0 has one
+    # finger a side, so it is drawn as two fingers of half width, which netgen adds up.
+    # Each block lists its columns, drains by bit and side, and sources as vdd.
     sw, sl = switch[0, "I"]["w"], switch[0, "I"]["l"]
-    segment = ["1I", "3I", "3R", "2I", "2R", "3R", "3I", "1R"]
-    island = ["0I", "0R"]
-    blocks = [("dummy", None), ("island", island), ("segment", segment),
-              ("segment", segment[::-1]), ("island", island[::-1]), ("dummy", None)]
+    drains = ["1I", "3I", "3R", "2I", "2R", "3R", "3I", "1R"]
+    segment = [column for drain in drains for column in (drain, "vdd")][:-1]
+    blocks = [("dummy", ["vdd"] * 3), ("island", ["0I", "vdd"]), ("island", ["0R", "vdd"]), ("segment", segment),
+              ("segment", segment[::-1]), ("island", ["vdd", "0R"]), ("island", ["vdd", "0I"]), ("dummy", ["vdd"] * 3)]
 
-    def fingers_of(drains):
-        return 2 * len(drains) - 2 if drains else 2
+    def switch_labels(columns):
+        return [next(name for name in pair if name != "vdd")[0] for pair in zip(columns, columns[1:])]
 
-    def switch_labels(drains):
-        return [drains[(finger + 1) // 2][0] for finger in range(fingers_of(drains))]
-
-    block_widths = [mos_width(sl, fingers_of(drains)) for _, drains in blocks]
+    block_widths = [mos_width(sl, len(columns) - 1) for _, columns in blocks]
     switch_half = snap((sum(block_widths) + gap * (len(blocks) - 1)) / 2)
     vdd_h = width_needed("met2", 2 * SIZING["cg"])
     vdd_strap = (snap(y_switch + sw / 2 - vdd_h / 2), snap(y_switch + sw / 2 + vdd_h / 2))
@@ -781,7 +779,7 @@ def draw_frontend(library):
         raise SystemExit("error: the bit-0 islands are too narrow to hold the vdd strap")
     track_x, gates = [], []
     x = -switch_half
-    for (kind, drains), width in zip(blocks, block_widths):
+    for (kind, columns), width in zip(blocks, block_widths):
         x0 = snap(x)
         x += width + gap
         if kind == "dummy":
@@ -792,14 +790,13 @@ def draw_frontend(library):
                 via_stack(cell, column[0], vdd_strap[0], column[2], vdd_strap[1], "met1", "met2")
             continue
         w, y = (sw, y_switch) if kind == "segment" else (island_w, snap(y_switch + (sw - island_w) / 2))
-        row = mos_row(cell, x0, y, "pfet_01v8", w, sl, fingers_of(drains), gate_groups=switch_labels(drains))
+        row = mos_row(cell, x0, y, "pfet_01v8", w, sl, len(columns) - 1, gate_groups=switch_labels(columns))
         gates += row["gates"]
-        for index, column in enumerate(row["sd"]):
-            if index % 2:
+        for name, column in zip(columns, row["sd"]):
+            if name == "vdd":
                 via_stack(cell, column[0], vdd_strap[0], column[2], vdd_strap[1], "met1", "met2")
                 continue
-            bit, side = drains[index // 2]
-            ty = track_y[f"nb{bit}{side.lower()}"]
+            ty = track_y[f"nb{name.lower()}"]
             rect(cell, "met1", column[0], ty, column[2], column[1] + 0.1)
             via_stack(cell, column[0], ty, column[2], ty + 0.4, "met1", "met2")
             track_x += [column[0], column[2]]

@@ -13,8 +13,10 @@ CASES = Path(__file__).parent / "cases"
 TABLE = CASES / "layout_currents.txt"
 GDS = ROOT / "build" / "gds"
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import core  # noqa: E402
+import currents as generator  # noqa: E402
 
 # Average current limits at Tj = 90 C from the kit's sky130_fd_sc_hd__nom.tlef (mA a cut, mA/um).
 # A path may use half of them, since they fall at 125 C.
@@ -126,8 +128,6 @@ class Layout:
                 self.boxes[layer].append((x0, y0, x1, y1))
                 raw[layer].append(polygon)
         self.boxes = {layer: np.array(boxes).reshape(-1, 4) for layer, boxes in self.boxes.items()}
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        self.width = x1 - x0
 
         # Merge each conductor, the poly without the resistor bodies
         self.shapes = {layer: gdstk.boolean(raw[layer], [], "or") for layer in CONDUCTORS}
@@ -189,14 +189,9 @@ class Layout:
     def count(self, cut, box):
         return int(inside(self.boxes[cut], box).sum())
 
-    def cuts_up(self, cut, box, below=None):
-        """Indices of the shapes above the cuts in box, or of every cut whose lower shape is below."""
-        low, high = CUTS[cut]
-        mask = inside(self.boxes[cut], box) if box is not None else np.ones(len(self.boxes[cut]), bool)
-        lower, upper = self.links[cut]
-        if below is not None:
-            mask &= lower == below
-        return upper[mask], lower[mask], mask
+    def shapes_above(self, cut, box):
+        """Index of the shape above each cut in box."""
+        return self.links[cut][1][inside(self.boxes[cut], box)]
 
     def rects_in(self, layer, node):
         """Drawn rectangles of a layer whose centres lie in one merged shape."""
@@ -307,7 +302,7 @@ def head_failures(layout, currents):
             vias = layout.count("via", box)
             if vias < cuts_for("via", current):
                 failures.append(f"{where}: {vias} via for {current:.3f} mA")
-            upper, _, _ = layout.cuts_up("via2", box)
+            upper = layout.shapes_above("via2", box)
             if len(upper) and len(upper) < cuts_for("via2", current):
                 failures.append(f"{where}: {len(upper)} via2 for {current:.3f} mA")
 
@@ -320,7 +315,7 @@ def head_failures(layout, currents):
                     landings[lower[index]] = landings.get(lower[index], 0) + 1
                 if not landings:
                     failures.append(f"{where}: its met3 lands nowhere")
-                for target, count in landings.items():
+                for count in landings.values():
                     if count < cuts_for("via2", current):
                         failures.append(f"{where}: {count} via2 where its met3 lands, for {current:.3f} mA")
                 narrow = min(min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in layout.rects_in("met3", node))
@@ -427,6 +422,49 @@ def test_reader_takes_the_largest_in_either_order():
 def test_reader_refuses_bad_tables(case):
     with pytest.raises((ValueError, OSError)):
         read_currents(CASES / case)
+
+
+def test_generator_reads_every_device_table():
+    found = generator.show_currents((CASES / "currents_show.log").read_text())
+    assert found == {"xfe.x1": 3.0e-4, "xfe.x2": 3.5e-4, "xfe.x3": 1.0e-4, "xdcoc.xmns": 5.0e-5, "xdcoc.xmpi": 8.0e-5}
+    with pytest.raises(generator.CurrentError):
+        generator.show_currents((CASES / "currents_show_garbled.log").read_text())
+    with pytest.raises(generator.CurrentError):
+        generator.show_currents("r_vin = 0.4\n")
+
+
+def test_generator_splits_the_branch_currents():
+    # Two CG fingers a side, the bit-3 switches on, and a loop that puts 30 uA into srep
+    devices = {"xfe.x1": ("xfe", "sky130_fd_pr__nfet_01v8", ["vcg", "vg", "in", "vss"]),
+               "xfe.x2": ("xfe", "sky130_fd_pr__nfet_01v8", ["in", "vg", "vcg", "vss"]),
+               "xfe.x3": ("xfe", "sky130_fd_pr__nfet_01v8", ["vrep", "vg", "srep", "vss"]),
+               "xfe.x4": ("xfe", "sky130_fd_pr__nfet_01v8", ["srep", "vg", "vrep", "vss"]),
+               "xdcoc.xmns": ("xdcoc", "sky130_fd_pr__nfet_01v8_lvt", ["srep", "idc", "ns", "vss"]),
+               "xdcoc.xmpi": ("xdcoc", "sky130_fd_pr__pfet_01v8_lvt", ["srep", "nv", "vdd", "vdd"]),
+               "xpa.x1": ("xpa", "sky130_fd_pr__nfet_01v8_lvt", ["vdn", "vcg", "s1", "vss"]),
+               "xpa.x2": ("xpa", "sky130_fd_pr__nfet_01v8_lvt", ["vdp", "vref", "s2", "vss"]),
+               "xpa.x3": ("xpa", "sky130_fd_pr__nfet_01v8", ["s1", "vtail", "vss", "vss"]),
+               "xpa.x4": ("xpa", "sky130_fd_pr__nfet_01v8", ["s2", "vtail", "vss", "vss"])}
+    for bit in range(4):
+        for side in "ir":
+            devices[f"xfe.s{bit}{side}"] = ("xfe", "sky130_fd_pr__pfet_01v8", [f"nb{bit}{side}", f"trim{bit}", "vdd", "vdd"])
+    currents = {"xfe.x1": 3.0e-4, "xfe.x2": 3.5e-4, "xfe.x3": 3.2e-4, "xfe.x4": 3.1e-4,
+                "xdcoc.xmns": 5.0e-5, "xdcoc.xmpi": 8.0e-5, "xpa.x1": 8.0e-4, "xpa.x2": 7.9e-4,
+                "xpa.x3": 8.1e-4, "xpa.x4": 7.8e-4}
+    currents.update({f"xfe.s{bit}{side}": 0.0 for bit in range(3) for side in "ir"})
+    currents.update({"xfe.s3i": 2.0e-4, "xfe.s3r": 1.5e-4})
+    paths = generator.branch_currents(currents, devices)
+    assert paths["fe_cg_in"] == pytest.approx(0.65)
+    assert paths["fe_fix_in"] == pytest.approx(0.45)
+    assert paths["fe_fix_rep"] == pytest.approx(0.48)
+    assert paths["fe_branch3_in"] == pytest.approx(0.2) and paths["fe_branch3_rep"] == pytest.approx(0.15)
+    assert paths["fe_sink_in"] == pytest.approx(0.65)
+    assert paths["fe_sink_rep"] == pytest.approx(0.66)
+    assert paths["fe_vss"] == pytest.approx(1.31)
+    assert paths["pa_vss"] == pytest.approx(1.59) and paths["pa_vdd"] == pytest.approx(1.59)
+    del currents["xpa.x4"]
+    with pytest.raises(generator.CurrentError):
+        generator.branch_currents(currents, devices)
 
 
 def test_sizing_rules_known_answers():

@@ -621,3 +621,10 @@ def test_cg_fingers_share_the_diffusion_ends(frontend):
     assert len(groups["input"]) == len(groups["replica"]) == 16
     assert ends["input"] == ends["replica"]
     assert centroid(groups["input"])[0] == pytest.approx(centroid(groups["replica"])[0], abs=0.01)
+
+
+def test_capacitor_covers_no_device(postamp):
+    plates = postamp.boxes["capm"]
+    assert len(plates) == 1
+    for layer in ("diff", "poly", "met1", "met2"):
+        assert not overlaps(postamp.boxes[layer], plates[0]), f"the MIM covers {layer}"

@@ -13,7 +13,10 @@ module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd,
     // input impedance states, in volts
     electrical zdc, zpeak, zslope;
 
-    // transimpedance at the fitted code, and the nominal load step of the trim
+    // offset loop correction, in volts of outp - outn
+    electrical correction;
+
+    // transimpedance at the fitted code, and the code at which the trimmed load would vanish
     parameter real tz0 = 1e3 from (0:inf);
     parameter integer code_fit = 8 from [0:15];
     parameter real code_span = 30 from (15:inf);
@@ -50,9 +53,20 @@ module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd,
     // differential output noise of the stages after the poles
     parameter real eo_white = 0 from [0:inf);
 
+    // receiver mode: corner of the first-order high-pass that the offset loop makes of outp - outn
+    parameter real fc_loop = 19e3 from (0:inf);
+
+    // trim switches are pfets with their sources on vdd, open with the pin within about vsg_switch of vdd
+    parameter real vsg_switch = 0.93 from (0:inf);
+    parameter real switch_width = 0.07 from (0:inf);
+
+    // the mode inverter releases the loop with dcoc_en above enable_ratio of the supply
+    parameter real enable_ratio = 0.475 from (0:1);
+    parameter real enable_width = 3e-3 from (0:inf);
+
     branch (in, vss) pin;
 
-    real wz, wv, w0, wzi, w0i, code, tz, ipin, vth;
+    real wz, wv, w0, wzi, w0i, wl, code, tz, ipin, vopen, leak, raw;
 
     analog begin
         wz = `M_TWO_PI * fz_deg;
@@ -60,15 +74,16 @@ module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd,
         w0 = `M_TWO_PI * f0_amp;
         wzi = `M_TWO_PI * fz_in;
         w0i = `M_TWO_PI * f0_in;
+        wl = `M_TWO_PI * fc_loop;
 
-        // trim code from the static pins, each a smooth step at half the supply
-        vth = V(vdd, vss) / 2;
-        code = 8 / (1 + exp(-(V(trim3, vss) - vth) / 0.02))
-             + 4 / (1 + exp(-(V(trim2, vss) - vth) / 0.02))
-             + 2 / (1 + exp(-(V(trim1, vss) - vth) / 0.02))
-             + 1 / (1 + exp(-(V(trim0, vss) - vth) / 0.02));
+        // trim code from the static pins, each switch a logistic step, written with tanh so that it cannot overflow
+        vopen = V(vdd, vss) - vsg_switch;
+        code = 4 * (1 + tanh((V(trim3, vss) - vopen) / (2 * switch_width)))
+             + 2 * (1 + tanh((V(trim2, vss) - vopen) / (2 * switch_width)))
+             + 1 * (1 + tanh((V(trim1, vss) - vopen) / (2 * switch_width)))
+             + 0.5 * (1 + tanh((V(trim0, vss) - vopen) / (2 * switch_width)));
 
-        // load conductance falls by 1/code_span a step
+        // load conductance falls by 1/code_span of its code-0 value a step
         tz = tz0 * (1 - code_fit / code_span) / (1 - code / code_span);
 
         // input: vin0 + Zin(s) i_in, with the voltage noise in series
@@ -97,9 +112,17 @@ module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd,
         I(stages) <+ V(stages);
         I(stages) <+ white_noise(eo_white, "output stages");
 
+        // hold switch across the integrator, in units of the loop's gain: at most 1e4 with dcoc_en low, and
+        // 1 where the loop removes half the DC, so that this share follows a logistic step
+        leak = 1 / (1e-4 + exp(min((V(dcoc_en, vss) - enable_ratio * V(vdd, vss)) / enable_width, 80)));
+
+        // offset loop, which starts from zero correction when released, so the output does not jump
+        raw = voff + V(amp) + V(stages);
+        I(correction) <+ ddt(V(correction)) / wl - (raw - V(correction)) + leak * V(correction);
+
         // outputs about their common mode
-        V(outp, vss) <+ vocm + (voff + V(amp) + V(stages)) / 2;
-        V(outn, vss) <+ vocm - (voff + V(amp) + V(stages)) / 2;
+        V(outp, vss) <+ vocm + (raw - V(correction)) / 2;
+        V(outn, vss) <+ vocm - (raw - V(correction)) / 2;
 
         // bias input and supply current
         I(ibias, vss) <+ V(ibias, vss) / rbias;

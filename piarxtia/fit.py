@@ -11,6 +11,10 @@ RATIONAL_PASSES = 30
 REFINE_STEPS = 60
 # Above this the input-referred noise is white with its rise, below it flicker adds
 NOISE_SPLIT = 1e7
+# A share read from a response may stray this far outside 0 to 1 before it counts as unreadable
+SHARE_SLACK = 1e-3
+# A step whose fit misses its points by more than this rms does not look like one
+STEP_RMS = 0.05
 
 
 class FitError(ValueError):
@@ -290,6 +294,116 @@ def corner_frequency(freq, response, drop_db=3.0):
     k = crossings[-1]
     fraction = (level[k] - edge) / (level[k] - level[k + 1])
     return float(10 ** (math.log10(freq[k]) + fraction * math.log10(freq[k + 1] / freq[k])))
+
+
+def low_corner(freq, response):
+    """Last frequency where |response| rises through half the power of its top frequency.
+
+    The top of the run stands for the pass band, so the run must reach past any peaking above the corner.
+    Between the two points about the corner, ln(1/h^2 - 1) of the share h of the top is interpolated in ln f,
+    which is exact for one pole.
+    """
+    freq, response = _check_response(freq, response)
+    share = np.abs(response) / np.abs(response[-1])
+    half = math.sqrt(0.5)
+    if not share[0] < half:
+        raise FitError("the response does not rise by 3 dB to its top frequency, so it has no low corner")
+    k = np.nonzero((share[:-1] < half) & (share[1:] >= half))[0][-1]
+    if share[k + 1] < 1:
+        straight = np.log(1 / share[k:k + 2] ** 2 - 1)
+        fraction = straight[0] / (straight[0] - straight[1])
+    else:
+        fraction = (half - share[k]) / (share[k + 1] - share[k])
+    return float(10 ** (math.log10(freq[k]) + fraction * math.log10(freq[k + 1] / freq[k])))
+
+
+def read_echo(text, tag, columns):
+    """The numbers of every line `tag v1 v2 ...` in ngspice's output, as rows of exactly `columns` values."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != columns + 1:
+            raise FitError(f"{tag}: {len(fields) - 1} values in {line.strip()!r}, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields[1:]])
+        except ValueError:
+            raise FitError(f"{tag}: not a number in {line.strip()!r}") from None
+    if not rows:
+        raise FitError(f"no {tag} line in the output")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FitError(f"{tag}: a value is not finite")
+    return table
+
+
+def step(level, middle, width):
+    """Logistic step from 0 to 1 as level rises through middle, over a width."""
+    return 0.5 * (1 + np.tanh((np.asarray(level, dtype=float) - middle) / (2 * width)))
+
+
+def fit_step(level, share):
+    """Fit step to shares read at rising levels, and return {"middle": ..., "width": ...} in the levels' unit."""
+    level, share = (np.asarray(values, dtype=float) for values in (level, share))
+    if level.ndim != 1 or level.shape != share.shape or len(level) < 4:
+        raise FitError("levels and shares must be equal vectors of at least 4 points")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(share))):
+        raise FitError("a level or share is not finite")
+    if not np.all(np.diff(level) > 0):
+        raise FitError("the levels must rise")
+    if np.any(share < -SHARE_SLACK) or np.any(share > 1 + SHARE_SLACK):
+        raise FitError(f"a share lies outside 0 to 1: {share.min():.4g} to {share.max():.4g}")
+
+    # Start from the last rise through one half, which needs points on both sides of it
+    rises = np.nonzero((share[:-1] < 0.5) & (share[1:] >= 0.5))[0]
+    if len(rises) == 0 or np.count_nonzero(share > 0.5) < 2 or np.count_nonzero(share < 0.5) < 2:
+        raise FitError("the shares do not rise through one half with two points on each side")
+    k = rises[-1]
+    middle = level[k] + (0.5 - share[k]) / (share[k + 1] - share[k]) * (level[k + 1] - level[k])
+    start = [middle, math.log((level[k + 1] - level[k]) / 4)]
+
+    def residual(x):
+        return step(level, x[0], math.exp(x[1])) - share
+
+    x = refine(residual, start)
+    rms = math.sqrt(float(np.mean(residual(x) ** 2)))
+    if not (np.all(np.isfinite(x)) and rms <= STEP_RMS):
+        raise FitError(f"the shares do not follow a step: rms {rms:.3g} after the fit")
+    return {"middle": float(x[0]), "width": math.exp(x[1])}
+
+
+def switch_share(tz, tz_closed, tz_open):
+    """Share of a trim branch's conductance that its switch removes, from the transimpedance at a pin level.
+
+    tz_closed and tz_open are the readings with the pin at 0 and at vdd; the load conductance is linear in it.
+    """
+    tz = np.asarray(tz, dtype=float)
+    if not (np.all(np.isfinite(tz)) and np.all(tz > 0) and 0 < tz_closed and math.isfinite(tz_open)):
+        raise FitError("a transimpedance is not finite and positive")
+    if not tz_open > tz_closed:
+        raise FitError(f"opening the switches does not raise the transimpedance ({tz_closed:.6g} to {tz_open:.6g} Ohm)")
+    return (1 / tz_closed - 1 / tz) / (1 / tz_closed - 1 / tz_open)
+
+
+def code_span(tz_closed, tz_open, code_closed, code_open):
+    """The span S of the load law G = Gmax (1 - code / S) that gives the two readings at their codes."""
+    if not (math.isfinite(tz_closed) and math.isfinite(tz_open) and 0 < tz_closed < tz_open):
+        raise FitError(f"the transimpedance does not rise from {tz_closed:.6g} to {tz_open:.6g} Ohm")
+    if not 0 <= code_closed < code_open:
+        raise FitError(f"codes {code_closed} and {code_open} are not a rising pair")
+    ratio = tz_closed / tz_open
+    return (code_open - ratio * code_closed) / (1 - ratio)
+
+
+def removed_share(volts, held, released):
+    """Share of the DC output that the offset loop removes: 0 at the held reading, 1 at the released one."""
+    volts = np.asarray(volts, dtype=float)
+    if not (np.all(np.isfinite(volts)) and math.isfinite(held) and math.isfinite(released)):
+        raise FitError("an output reading is not finite")
+    if not abs(held - released) > 1e-3 * abs(held):
+        raise FitError(f"the loop removes nothing: {held * 1e3:.4g} mV held, {released * 1e3:.4g} mV released")
+    return (held - volts) / (held - released)
 
 
 def largest_error_db(freq, model, reference, stop):

@@ -17,6 +17,7 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import records  # noqa: E402
+import runs  # noqa: E402
 
 COUNT = 1 << 16
 STEP = 15.625e-12
@@ -304,3 +305,73 @@ def test_stalled_ngspice_run_is_stopped(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "STALL_REPORTS", 50)
     with pytest.raises(records.RecordError, match="stalled"):
         records.run_ngspice(tmp_path / "run", "* stalled\n.end\n")
+
+
+# The long-eye deck
+
+def test_photocurrent_starts_at_the_average():
+    bits = longeye.prbs(7, 20)
+    tables = records.photocurrent(bits, 50e-6)
+    times = np.concatenate([table_times for table_times, _ in tables])
+    microamps = sum(np.interp(times, table_times, values) for table_times, values in tables)
+    assert microamps[0] == pytest.approx(50.0)
+    first = 50 + (10 if bits[0] else -10)
+    assert np.interp(records.EDGE, times, microamps) == pytest.approx(first, abs=1e-6)
+    # Every bit after the first keeps the bench pattern's level and timing
+    late = records.BIT_PERIOD * (np.arange(1, len(bits)) + 0.5)
+    levels = np.interp(late, times, microamps)
+    assert levels == pytest.approx(np.where(bits[1:] == 1, 60.0, 40.0))
+
+
+def test_eye_deck_runs_the_receiver_mode(tmp_path):
+    model = records.ModelRun("tt", "50u", "signoff sim", tmp_path, {"code": 8.0}, 6, [],
+                             ".temp 27\n.param vdd=1.8\n.param iavg=50u\n")
+    bits = longeye.prbs(7, 254)
+    text = records.eye_deck(model, "prbs7", bits, 127 * records.BIT_PERIOD, None)
+    lines = text.splitlines()
+    assert ".param loop=1" in lines and ".param code=8" in lines and ".param iavg=5e-05" in lines
+    assert "GPD vdd pda pdv 0 1e-6" in lines
+    assert lines.index(".param loop=1") < lines.index(f".include {ROOT / 'benches' / 'fixture.spice'}")
+    assert ".param iavg=50u" not in lines
+
+
+# Figures of a signoff line that signoff shortened
+
+SHORTENED = ("model tt: code=8, tz_error_db=0.10466 and 2 more\n"
+             "row model, met on the schematic: 0.104656 dB (at most 0.5) at tt\n"
+             "Not a sign-off. Schematic of bias, reffilter, buffer, dcoc; runs in build/x/spec\n")
+
+
+def command_log(folder, values):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# trim at 27 C"] + [f"{name} = {value}" for name, value in values.items()] + ["# 6 ngspice runs"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_full_line_is_read():
+    output = SHORTENED.replace(" and 2 more", ", fc_loop_khz=18.959")
+    assert runs.figures(output, "model", "tt") == {"code": 8, "tz_error_db": 0.10466, "fc_loop_khz": 18.959}
+
+
+def test_shortened_line_is_read_from_the_log(tmp_path):
+    logged = {"code": 8, "tz_error_db": 0.104656, "fc_loop_khz": 18.9588, "pin_error_db": 0.0527}
+    found = runs.figures(SHORTENED, "model", "tt", folder=command_log(tmp_path, logged))
+    assert found == logged
+
+
+@pytest.mark.parametrize("logged", [
+    {"code": 8, "tz_error_db": 0.104656, "fc_loop_khz": 18.9588},
+    {"code": 8, "tz_error_db": 0.2, "fc_loop_khz": 18.9588, "pin_error_db": 0.0527},
+    {"code": 9, "tz_error_db": 0.104656, "fc_loop_khz": 18.9588, "pin_error_db": 0.0527},
+])
+def test_shortened_line_must_match_the_log(tmp_path, logged):
+    with pytest.raises(runs.RunError):
+        runs.figures(SHORTENED, "model", "tt", folder=command_log(tmp_path, logged))
+
+
+def test_shortened_line_needs_a_folder(tmp_path):
+    with pytest.raises(runs.RunError):
+        runs.figures(SHORTENED, "model", "tt")
+    with pytest.raises(runs.RunError):
+        runs.figures(SHORTENED, "model", "tt", folder=tmp_path / "absent")

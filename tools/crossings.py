@@ -19,6 +19,8 @@ SIGNOFF_CONFIG = Path("signoff/piarxtia.toml")
 BENCHES = ("op", "trim", "bw", "zin")
 FOLDER = Path("build/crossings/runs")
 DOC = Path("doc/crossings.md")
+# A run at some of the crossings, to check the tool, writes here instead
+CHECK_DOC = Path("build/crossings/check.md")
 
 ROW = re.compile(r"^row (\w+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
 SATURATION = re.compile(r"^# code (\d+): out of saturation: (.*)$")
@@ -172,7 +174,7 @@ def number(value):
     return f"{value:.4g}"
 
 
-def write_doc(crossings, results, codes, saturation, rows):
+def write_doc(crossings, results, codes, saturation, rows, doc=DOC):
     names = [corner["name"] for corner in crossings]
     stretch = {row["name"] for row in rows if row.get("stretch")}
     simulated = "; ".join(sorted({result[2] for result in results.values()}))
@@ -265,13 +267,14 @@ def write_doc(crossings, results, codes, saturation, rows):
             cells = [number(results[c, bench][1][condition][0][name]) for c in names]
             lines.append(f"| {name}{f' ({condition})' * bool(condition)} | " + " | ".join(cells) + " |")
         lines.append("")
-    (ROOT / DOC).write_text("\n".join(lines))
+    (ROOT / doc).write_text("\n".join(lines))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3, help="signoff runs at once, one thread each")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics of drawn cells")
+    parser.add_argument("--corners", help=f"comma-separated crossings, for a check; the record goes to {CHECK_DOC}")
     args = parser.parse_args()
 
     # Take the crossings that the project adds, in CI's configuration and in this one, not the locked corners
@@ -280,6 +283,15 @@ def main():
     if not crossings:
         print(f"error: neither {SIGNOFF_CONFIG} nor {CONFIG} names a corner")
         return 1
+    doc = DOC
+    if args.corners:
+        asked = args.corners.split(",")
+        unknown = sorted(set(asked) - {corner["name"] for corner in crossings})
+        if unknown:
+            print(f"error: {', '.join(unknown)} not among the crossings")
+            return 1
+        crossings = [corner for corner in crossings if corner["name"] in asked]
+        doc = CHECK_DOC
     rows = spec_rows(CONFIG)
     names = [corner["name"] for corner in crossings]
     (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
@@ -300,10 +312,10 @@ def main():
         print("\n".join(["crossings FAILED:"] + failures))
         return 1
 
-    write_doc(crossings, results, codes, saturation, rows)
+    write_doc(crossings, results, codes, saturation, rows, doc)
     missed = sum(verdict[0] == "missed" for corner in names for bench in BENCHES
                  for verdict in results[corner, bench][0].values())
-    print(f"wrote {DOC}: {missed} missed rows, {len(saturation)} codes with a device out of saturation")
+    print(f"wrote {doc}: {missed} missed rows, {len(saturation)} codes with a device out of saturation")
     return 0
 
 

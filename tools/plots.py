@@ -29,6 +29,7 @@ from runs import TYPICAL, RunError, corner_names, figures, log  # noqa: E402
 
 FOLDER = ROOT / "build" / "plots"
 PLOTS = ROOT / "doc" / "plots"
+CHECK_PLOTS = FOLDER / "check"
 # Two signoff sim runs at once, each with one ngspice thread
 JOBS = 2
 ZIN_LIMIT = 200
@@ -61,22 +62,32 @@ class ModelRun:
 
     def __init__(self, corner, output):
         self.corner = corner
-        self.values = figures(output, "model", corner)
+        folder = run_folder(f"model_{corner}", "model", corner)
+        self.values = figures(output, "model", corner, folder=folder)
         if "code" not in self.values:
             raise RunError(f"model at {corner}: no trimmed code")
         self.code = int(self.values["code"])
-        folder = run_folder(f"model_{corner}", "model", corner)
         deck = (folder / "model_transistors.sp").read_text()
         if re.findall(r"(?m)^\.param iavg=(\S+)$", deck) != ["0"]:
             raise RunError(f"model at {corner}: the transistor deck does not run at 0 uA")
         ac = fit.read_table(folder / "model_ac.txt", 9)
+        low = fit.read_table(folder / "model_lf.txt", 3)
         noise = fit.read_table(folder / "model_noise.txt", 4)
         model_ac = fit.read_table(folder / "model_va_ac.txt", 3)
+        model_low = fit.read_table(folder / "model_va_lf.txt", 3)
         model_noise = fit.read_table(folder / "model_va_noise.txt", 4)
         self.freq = ac[:, 0]
         self.tz = fit.complex_column(ac, 0)
         self.zin = fit.complex_column(ac, 6) / fit.complex_column(ac, 3)
         self.model_tz = fit.complex_column(model_ac, 0)
+
+        # The low-frequency run below the first point of the main one, for the offset loop's corner
+        below = low[:, 0] < self.freq[0]
+        if not np.array_equal(model_low[:, 0], low[:, 0]) or not np.any(below):
+            raise RunError(f"model at {corner}: the low-frequency runs differ or do not reach below the AC run")
+        self.wide_freq = np.concatenate([low[below, 0], self.freq])
+        self.wide_tz = np.concatenate([fit.complex_column(low, 0)[below], self.tz])
+        self.wide_model_tz = np.concatenate([fit.complex_column(model_low, 0)[below], self.model_tz])
         self.noise_freq = noise[:, 0]
         self.noise = noise[:, 1]
         self.model_noise = model_noise[:, 1]
@@ -133,15 +144,15 @@ def label(run):
 
 
 def plot_transimpedance(runs, typical):
-    figure_, axis = axes(f"Differential transimpedance at 0 uA average, trimmed code\n{TRANSISTORS}, "
-                         f"every corner; model at {TYPICAL} dashed")
+    figure_, axis = axes(f"Differential transimpedance at 0 uA average, trimmed code, receiver mode\n"
+                         f"{TRANSISTORS}, every corner; model at {TYPICAL} dashed")
     for run in runs:
-        axis.semilogx(run.freq, 20 * np.log10(np.abs(run.tz)), linewidth=1, label=label(run))
-    axis.semilogx(typical.freq, 20 * np.log10(np.abs(typical.model_tz)), "k--", linewidth=1,
+        axis.semilogx(run.wide_freq, 20 * np.log10(np.abs(run.wide_tz)), linewidth=1, label=label(run))
+    axis.semilogx(typical.wide_freq, 20 * np.log10(np.abs(typical.wide_model_tz)), "k--", linewidth=1,
                   label=f"model, {TYPICAL}")
     axis.set_xlabel("Frequency (Hz)", fontsize=8)
     axis.set_ylabel("Transimpedance (dBOhm)", fontsize=8)
-    axis.set_xlim(runs[0].freq[0], runs[0].freq[-1])
+    axis.set_xlim(runs[0].wide_freq[0], runs[0].wide_freq[-1])
     axis.set_ylim(20, 66)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
     save(figure_, "transimpedance.png")
@@ -233,13 +244,22 @@ def summary(runs, opening):
 
 
 def main():
+    global PLOTS
     parser = argparse.ArgumentParser(description="Datasheet curves from signoff sim runs of the benches")
     parser.add_argument("--replot", action="store_true", help="draw from the runs already in build/plots")
+    parser.add_argument("--corners", help=f"comma-separated corners with {TYPICAL}, for a check; the pictures go "
+                                          f"to {CHECK_PLOTS.relative_to(ROOT)}")
     arguments = parser.parse_args()
     try:
+        corners = corner_names()
+        if arguments.corners:
+            asked = arguments.corners.split(",")
+            if TYPICAL not in asked or not set(asked) <= set(corners):
+                raise RunError(f"--corners {arguments.corners} must name {TYPICAL} and corners of the configuration")
+            corners = [corner for corner in corners if corner in asked]
+            PLOTS = CHECK_PLOTS
         FOLDER.mkdir(parents=True, exist_ok=True)
         PLOTS.mkdir(parents=True, exist_ok=True)
-        corners = corner_names()
         log(f"model bench at {', '.join(corners)}, eye bench at {TYPICAL}")
 
         # Run the model bench at every corner, then the eye

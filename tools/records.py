@@ -25,6 +25,8 @@ import runs  # noqa: E402
 CONFIG = Path("signoff/piarxtia.toml")
 FOLDER = Path("build/records")
 DOC = Path("doc/records.md")
+# A run at fewer conditions or periods, to check the tool, writes here instead
+CHECK_DOC = Path("build/records/check.md")
 OSDI = Path("build/model/piarxtia.osdi")
 TARGETS = ("eye-long", "ber")
 
@@ -37,6 +39,8 @@ WORST_EYE_MV = 18.71
 PATTERNS = {"prbs7": (7, 80), "prbs15": (15, 2)}
 BIT_PERIOD = eye.BIT_PERIOD
 EDGE = eye.EDGE
+# Receiver mode, with the offset loop closed
+LOOP = 1
 SWING = 20e-6
 PHASES = 64
 NOISE_STEP = BIT_PERIOD / PHASES
@@ -50,7 +54,7 @@ NOISE_COLUMN = 3
 BASE_SEED = 1
 
 # Model bench figures that the records use
-FIGURES = ("code", "tz_error_db", "tz_model_dbohm", "irn_transistors_ua", "irn_model_ua",
+FIGURES = ("code", "tz_error_db", "tz_model_dbohm", "fc_loop_model_khz", "irn_transistors_ua", "irn_model_ua",
            "onoise_transistors_mv", "onoise_model_mv")
 # Own integrals of the output noise must match the bench's printed ones this closely
 ONOISE_MATCH = 1e-4
@@ -200,7 +204,13 @@ def output_noise(model, name):
 # Long eye deck
 
 def photocurrent(bits, iavg):
+    """PWL tables of the pattern about iavg, which starts at iavg and reaches the first bit's level in one edge.
+
+    The average at the operating point starts the offset loop centred, because in a run of microseconds it
+    moves only a part of the way from wherever it starts.
+    """
     points = eye.pwl_points(bits, BIT_PERIOD, EDGE, iavg - SWING / 2, iavg + SWING / 2)
+    points = [(0.0, iavg), (EDGE, points[0][1])] + points[1:]
     times = np.array([point[0] for point in points])
     microamps = np.array([point[1] for point in points]) * 1e6
     return longeye.split_pwl(times, microamps, TABLE_POINTS, TABLE_GAP)
@@ -215,12 +225,13 @@ def eye_deck(model, pattern, bits, skip, noise_tables):
         f".include {model.folder / 'piarxtia_parameters.spice'}",
         f".include {ROOT / 'model' / 'piarxtia.spice'}",
         f".param code={model.code}",
+        f".param loop={LOOP}",
         f".param iavg={model.iavg:.6g}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         "",
         "* photodiode, 20 uA pp about iavg at 1 Gb/s, 80 ps edges, in uA on node pdv",
         *longeye.pwl_chain("VPD", "pdv", photocurrent(bits, model.iavg), value_format="{:.9g}"),
-        "GPD 0 pda pdv 0 1e-6",
+        "GPD vdd pda pdv 0 1e-6",
     ]
     read = ["let vd = v(outp) - v(outn)"]
     if noise_tables:
@@ -368,18 +379,18 @@ def run_condition(target, index, corner, iavg_text, patterns, noisy, keep_raw):
     return result
 
 
-def run_all(target, patterns, noisy, jobs, keep_raw):
-    results = [None] * len(CONDITIONS)
+def run_all(target, patterns, noisy, jobs, keep_raw, conditions=CONDITIONS):
+    results = [None] * len(conditions)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_condition, target, index, corner, iavg, patterns, noisy, keep_raw): index
-                   for index, (corner, iavg) in enumerate(CONDITIONS)}
+                   for index, (corner, iavg) in enumerate(conditions)}
         for future in concurrent.futures.as_completed(futures):
             index = futures[future]
             try:
                 results[index] = future.result()
             except Exception as error:
                 # Record a crash as a failure of its condition, so that the record still lists it
-                where = label(*CONDITIONS[index])
+                where = label(*conditions[index])
                 results[index] = ConditionResult(where, failures=[f"{where}: {type(error).__name__}: {error}"])
                 log(f"{where}: FAILED, {type(error).__name__}: {error}")
     return results
@@ -393,14 +404,15 @@ def stamp(target, argv, revision, started, minutes):
 
 
 def conditions_table(results):
-    lines = ["| Condition | Code | Model bench ngspice runs | Transimpedance error (dB) | signoff row | Run folder |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Condition | Code | Model bench ngspice runs | Transimpedance error (dB) | Loop corner (kHz) | "
+             "signoff row | Run folder |",
+             "|---|---|---|---|---|---|---|"]
     for result in results:
         if result.model:
             model = result.model
             rows = "; ".join(model.rows) or "none printed"
             lines.append(f"| {result.label} | {model.code} | {model.runs} | {model.figures['tz_error_db']:.3g} | "
-                         f"{rows} | {shown(model.folder)} |")
+                         f"{model.figures['fc_loop_model_khz']:.3g} | {rows} | {shown(model.folder)} |")
     return lines
 
 
@@ -430,8 +442,10 @@ def eye_long_section(results, argv, revision, started, minutes, patterns):
         f"transistor eye in the last sign-off run ({WORST_EYE_MV} mV).",
         "",
         "The eye deck holds the corner header, the fitted card, model/piarxtia.spice and benches/fixture.spice at "
-        "the code that the model bench printed. The photocurrent is the transistor eye's stimulus (20 uA pp "
-        "about iavg, 1 Gb/s, 80 ps edges), run for "
+        "the code that the model bench printed, in the receiver mode (dcoc_en high), where the model's offset "
+        "loop removes the output's DC below its fitted corner. The photocurrent is the transistor eye's "
+        "stimulus (20 uA pp about iavg, 1 Gb/s, 80 ps edges), which here starts at iavg for the operating point "
+        "and reaches the first bit's level after one edge, so that the loop starts centred. It is run for "
         + ", ".join(f"{PATTERNS[name][1]} periods of {name.upper()}" for name in patterns)
         + ". The first period is not stored, and eye_opening of piarxtia/eye.py reads the rest with "
         f"{PHASES} sampling phases a bit.",
@@ -562,9 +576,9 @@ def doc_head():
     ]
 
 
-def write_section(target, lines):
+def write_section(target, lines, doc=None):
     """Replace the target's section of the record, keeping the other one."""
-    path = ROOT / DOC
+    path = ROOT / (doc or DOC)
     sections = {}
     if path.is_file():
         text = path.read_text()
@@ -588,11 +602,26 @@ def main():
     parser.add_argument("--patterns", default=None,
                         help="comma-separated from prbs7, prbs15; by default prbs7 for eye-long and both for ber")
     parser.add_argument("--keep-raw", action="store_true", help="keep the rawfiles of the eye runs")
+    parser.add_argument("--conditions",
+                        help=f"comma-separated CORNER:IAVG, for a check; the record goes to {CHECK_DOC}")
+    parser.add_argument("--periods", type=int,
+                        help=f"periods of every pattern, for a check; the record goes to {CHECK_DOC}")
     args = parser.parse_args()
     patterns = (args.patterns or ("prbs7" if args.target == "eye-long" else "prbs7,prbs15")).split(",")
     unknown = [name for name in patterns if name not in PATTERNS]
     if unknown or not patterns:
         parser.error(f"unknown pattern {', '.join(unknown)}")
+    conditions = CONDITIONS
+    if args.conditions:
+        conditions = [tuple(item.split(":")) for item in args.conditions.split(",")]
+        if any(len(item) != 2 for item in conditions):
+            parser.error("--conditions takes CORNER:IAVG items, such as tt:50u")
+    if args.periods is not None:
+        if args.periods < 2:
+            parser.error("--periods must be at least 2, because the first period is skipped")
+        for name in patterns:
+            PATTERNS[name] = (PATTERNS[name][0], args.periods)
+    doc = CHECK_DOC if args.conditions or args.periods is not None else DOC
 
     started = datetime.datetime.now(datetime.timezone.utc)
     clock = time.monotonic()
@@ -606,17 +635,18 @@ def main():
         results = [ConditionResult("setup", failures=[str(error)])]
         log(f"{args.target}: FAILED, {error}")
     else:
-        log(f"{args.target}: {len(CONDITIONS)} conditions, patterns {', '.join(patterns)}, commit {revision}")
-        results = run_all(args.target, patterns, args.target == "eye-long", max(1, args.jobs), args.keep_raw)
+        log(f"{args.target}: {len(conditions)} conditions, patterns {', '.join(patterns)}, commit {revision}")
+        results = run_all(args.target, patterns, args.target == "eye-long", max(1, args.jobs), args.keep_raw,
+                          conditions)
     minutes = (time.monotonic() - clock) / 60
 
     section = eye_long_section if args.target == "eye-long" else ber_section
     lines = section(results, sys.argv[1:], revision, started, minutes, patterns)
-    write_section(args.target, lines)
+    write_section(args.target, lines, doc)
     failures = [failure for result in results for failure in result.failures]
-    log(f"wrote the {args.target} section of {DOC}, {minutes:.1f} min")
+    log(f"wrote the {args.target} section of {doc}, {minutes:.1f} min")
     if failures:
-        log(f"{args.target} FAILED: {len(failures)} failure(s), listed in {DOC}")
+        log(f"{args.target} FAILED: {len(failures)} failure(s), listed in {doc}")
         return 1
     return 0
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """signoff sim runs for the records and plots"""
 
+import math
 import os
 import re
 import subprocess
@@ -68,10 +69,12 @@ def simulate(folder, bench, corner, tag, *options, env=None):
     return output
 
 
-def figures(output, bench, corner, at=None):
+def figures(output, bench, corner, at=None, folder=None):
     """The figures that signoff printed for one bench run, and a check of the netlists it used.
 
     at names one point of a sweep, such as "iavg=50u"; without it the run must have printed one line.
+    signoff shortens a long line to its first figures and "and N more". Every figure is then taken from
+    command.log in folder, the run's own folder, which must hold the printed ones and exactly N more.
     """
     if SCHEMATIC_LEAVES not in output:
         raise RunError(f"{bench} at {corner}: signoff did not report '{SCHEMATIC_LEAVES}'")
@@ -79,14 +82,26 @@ def figures(output, bench, corner, at=None):
     lines = re.findall(rf"(?m)^{bench} {corner}{point}: (.+)$", output)
     if len(lines) != 1:
         raise RunError(f"{bench} at {corner}: {len(lines)} lines of figures where one is expected")
+    shortened = re.fullmatch(r"(.+) and (\d+) more", lines[0])
+    printed = shortened.group(1) if shortened else lines[0]
     values = {}
-    for item in lines[0].split(", "):
+    for item in printed.split(", "):
         name, _, value = item.partition("=")
         try:
             values[name] = float(value)
         except ValueError:
             raise RunError(f"{bench} at {corner}: unreadable figure {item!r}") from None
-    return values
+    if not shortened:
+        return values
+    if folder is None:
+        raise RunError(f"{bench} at {corner}: signoff left {shortened.group(2)} figures off its line, "
+                       "and no run folder was given to read them from")
+    logged, _ = command_log(Path(folder) / "command.log")
+    if len(logged) != len(values) + int(shortened.group(2)) or any(
+            not math.isclose(logged.get(name, math.nan), value, rel_tol=1e-4, abs_tol=1e-12)
+            for name, value in values.items()):
+        raise RunError(f"{bench} at {corner}: {folder}/command.log does not hold the figures that signoff printed")
+    return logged
 
 
 VALUE = re.compile(r"^(\w+) = (\S+)$")

@@ -36,7 +36,7 @@ module piarxtia(in, outp, outn, ibias, trim3, trim2, trim1, trim0, dcoc_en, vdd,
     parameter real f0_in = 4e9 from (0:inf);
     parameter real q_in = 0.5 from (0:inf);
 
-    // DC levels at zero photocurrent
+    // DC levels at zero photocurrent, with the output offset of the DC-coupled mode
     parameter real vin0 = 0.42;
     parameter real vocm = 0.77;
     parameter real voff = 0;

@@ -6,12 +6,12 @@
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
-* photodiode: two PRBS7 patterns at 1 Gb/s, 20 uA pp about iavg
+* photodiode: iavg for 4 ns, then two PRBS7 patterns at 1 Gb/s, 20 uA pp about iavg
 .include $ROOT/benches/prbs7.spice
 
 .control
 set num_threads=1
-tran 2p 254n 0 10p
+tran 2p 258n 0 10p
 wrdata eye.txt v(outp) v(outn)
 echo "r_done = 1"
 .endc

@@ -14,7 +14,14 @@ PRBS7_PERIOD = 127
 BIT_PERIOD = 1e-9
 EDGE = 80e-12
 PATTERNS = 2
-PATTERN_COMMAND = "python3 -m piarxtia.eye > benches/prbs7.spice"
+
+# Hold the photocurrent at its average for the operating point and these bits, so that the offset loop starts
+# centred on it. With its corner near 20 kHz the loop moves under a tenth of the way in a whole eye run.
+LEAD_IN_BITS = 4
+
+# Runs of identical digits inserted into the pattern of the cid bench
+CID_RUN_BITS = 72
+CID_TAIL_BITS = 20
 
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
@@ -27,6 +34,22 @@ class EyeError(ValueError):
 class EyeResult:
     opening: float
     delay: float
+
+
+@dataclass(frozen=True)
+class Pattern:
+    """A bench stimulus: its bits, the launch of bit 0, the sample times read and the end of the run."""
+
+    name: str
+    title: str
+    bits: np.ndarray
+    start: float
+    window: tuple
+    stop: float
+
+    @property
+    def command(self):
+        return f"python3 -m piarxtia.eye {self.name} > benches/{self.name}.spice"
 
 
 def _integer(value, name, lowest, highest=None):
@@ -85,8 +108,11 @@ def prbs7(n_bits, seed=0x7F):
     return bits
 
 
-def pwl_points(bits, bit_period, edge, low, high, start=0.0):
-    """Corner points (time, value) of an NRZ waveform with linear edges."""
+def pwl_points(bits, bit_period, edge, low, high, start=0.0, held=None):
+    """Corner points (time, value) of an NRZ waveform with linear edges.
+
+    With held given, the waveform sits at that level from time 0 to start and ramps to the first bit over one edge.
+    """
     bits = _bits(bits)
     bit_period = _positive(bit_period, "bit period")
     edge = _positive(edge, "edge time")
@@ -97,8 +123,16 @@ def pwl_points(bits, bit_period, edge, low, high, start=0.0):
     start = _real(start, "start time")
     levels = np.where(bits == 1, high, low)
 
+    # Hold the lead-in level, then ramp into the first bit
+    if held is None:
+        points = [(start, levels[0])]
+    else:
+        held = _real(held, "held level")
+        if start <= 0:
+            raise EyeError(f"a held level needs a start time after 0, not {start}")
+        points = [(0.0, held), (start, held), (start + edge, levels[0])]
+
     # Place a ramp at every level change
-    points = [(start, levels[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             boundary = start + index * bit_period
@@ -114,18 +148,47 @@ def pwl_points(bits, bit_period, edge, low, high, start=0.0):
 
 
 def pattern_bits():
-    """The bits of the bench pattern."""
+    """The PRBS7 bits of the eye bench, two periods."""
     return prbs7(PATTERNS * PRBS7_PERIOD)
 
 
-def pattern_include(bits=None, bit_period=BIT_PERIOD, edge=EDGE, pairs_per_line=4):
-    """SPICE include that holds the photodiode source IPD, a PWL between the parameters ilow and ihigh."""
-    bits = pattern_bits() if bits is None else bits
-    points = pwl_points(bits, bit_period, edge, 0.0, 1.0)
-    pairs = [f"{time:.6g} {{{'ihigh' if value else 'ilow'}}}" for time, value in points]
+def eye_pattern():
+    """The eye bench: two PRBS7 periods after the lead-in, read on the second."""
+    bits = pattern_bits()
+    start = LEAD_IN_BITS * BIT_PERIOD
+    stop = start + bits.size * BIT_PERIOD
+    return Pattern("prbs7", "PRBS7 photocurrent", bits, start, (start + PRBS7_PERIOD * BIT_PERIOD, stop), stop)
+
+
+def cid_pattern():
+    """The cid bench: a PRBS7 period, a run of ones, a period, a run of zeros and a few bits, read from the ones on."""
+    period = prbs7(PRBS7_PERIOD)
+    ones = np.ones(CID_RUN_BITS, dtype=int)
+    zeros = np.zeros(CID_RUN_BITS, dtype=int)
+
+    # Rotate the periods so that each run meets the other digit on both sides and is exactly CID_RUN_BITS long.
+    # The period opens with six zeros and closes with seven ones.
+    first_one = int(np.argmax(period))
+    bits = np.concatenate([np.roll(period, -1), ones, period, zeros,
+                           np.roll(period, -first_one)[:CID_TAIL_BITS]])
+    start = LEAD_IN_BITS * BIT_PERIOD
+    stop = start + bits.size * BIT_PERIOD
+    title = f"PRBS7 photocurrent with runs of {CID_RUN_BITS} identical digits"
+    return Pattern("cid", title, bits, start, (start + PRBS7_PERIOD * BIT_PERIOD, stop), stop)
+
+
+PATTERNS_BY_NAME = {"prbs7": eye_pattern, "cid": cid_pattern}
+
+
+def pattern_include(pattern, bit_period=BIT_PERIOD, edge=EDGE, pairs_per_line=4):
+    """SPICE include that holds the photodiode source IPD, a PWL at the parameter iavg up to the pattern's start,
+    then between the parameters ilow and ihigh."""
+    points = pwl_points(pattern.bits, bit_period, edge, 0.0, 1.0, start=pattern.start, held=0.5)
+    names = {0.0: "{ilow}", 0.5: "{iavg}", 1.0: "{ihigh}"}
+    pairs = [f"{time:.6g} {names[value]}" for time, value in points]
     lines = [
-        f"* PRBS7 photocurrent, {len(bits)} bits",
-        f"* Written by {PATTERN_COMMAND}",
+        f"* {pattern.title}, {len(pattern.bits)} bits after {pattern.start * 1e9:g} ns at the average",
+        f"* Generated by {pattern.command}, do not edit",
         "IPD vdd pda dc {iavg} pwl(",
     ]
     for index in range(0, len(pairs), pairs_per_line):
@@ -134,13 +197,8 @@ def pattern_include(bits=None, bit_period=BIT_PERIOD, edge=EDGE, pairs_per_line=
     return "\n".join(lines) + "\n"
 
 
-def eye_opening(time, voltage, bits, bit_period, start, window, phases=64, max_delay_bits=4):
-    """Best vertical eye opening over sampling delays, and the delay where it occurs.
-
-    Bit k is launched at start + k * bit_period. At each delay every bit whose sample
-    time falls inside window (inclusive) is sampled by linear interpolation. On a tie
-    the earliest delay is returned.
-    """
+def _sweep(time, voltage, bits, bit_period, start, window, phases, max_delay_bits):
+    """Sampling delays, and at each the lowest 1 sample and the highest 0 sample inside window."""
     time = _samples(time, "time")
     voltage = _samples(voltage, "voltage")
     if time.shape != voltage.shape:
@@ -172,7 +230,8 @@ def eye_opening(time, voltage, bits, bit_period, start, window, phases=64, max_d
     # Sweep the sampling delay
     delays = np.arange(max_delay_bits * phases + 1) * (bit_period / phases)
     launches = start + np.arange(bits.size) * bit_period
-    openings = np.empty(delays.size)
+    lowest_ones = np.empty(delays.size)
+    highest_zeros = np.empty(delays.size)
     for index, delay in enumerate(delays):
         sample_times = launches + delay
         inside = (sample_times >= t_from) & (sample_times <= t_to)
@@ -181,10 +240,35 @@ def eye_opening(time, voltage, bits, bit_period, start, window, phases=64, max_d
         if not ones.any() or not zeros.any():
             missing = "1" if not ones.any() else "0"
             raise EyeError(f"the window holds no {missing} sample at delay {delay:.6g} s")
-        worst_one = np.interp(sample_times[ones], time, voltage).min()
-        worst_zero = np.interp(sample_times[zeros], time, voltage).max()
-        openings[index] = worst_one - worst_zero
+        lowest_ones[index] = np.interp(sample_times[ones], time, voltage).min()
+        highest_zeros[index] = np.interp(sample_times[zeros], time, voltage).max()
+    return delays, lowest_ones, highest_zeros
 
+
+def eye_opening(time, voltage, bits, bit_period, start, window, phases=64, max_delay_bits=4):
+    """Best vertical eye opening over sampling delays, and the delay where it occurs.
+
+    Bit k is launched at start + k * bit_period. At each delay every bit whose sample
+    time falls inside window (inclusive) is sampled by linear interpolation. On a tie
+    the earliest delay is returned.
+    """
+    delays, lowest_ones, highest_zeros = _sweep(time, voltage, bits, bit_period, start, window, phases,
+                                                max_delay_bits)
+    openings = lowest_ones - highest_zeros
+    best = int(np.argmax(openings))
+    return EyeResult(opening=float(openings[best]), delay=float(delays[best]))
+
+
+def zero_opening(time, voltage, bits, bit_period, start, window, phases=64, max_delay_bits=4):
+    """Best vertical opening about zero over sampling delays, and the delay where it occurs.
+
+    The eye that a decision at zero sees: at each delay, twice the smaller of the lowest 1
+    sample and minus the highest 0 sample. It is negative where the eye does not straddle
+    zero. Sampling and ties are as in eye_opening.
+    """
+    delays, lowest_ones, highest_zeros = _sweep(time, voltage, bits, bit_period, start, window, phases,
+                                                max_delay_bits)
+    openings = 2 * np.minimum(lowest_ones, -highest_zeros)
     best = int(np.argmax(openings))
     return EyeResult(opening=float(openings[best]), delay=float(delays[best]))
 
@@ -231,4 +315,8 @@ def read_waveform(path):
 
 
 if __name__ == "__main__":
-    print(pattern_include(), end="")
+    import sys
+
+    if len(sys.argv) != 2 or sys.argv[1] not in PATTERNS_BY_NAME:
+        sys.exit(f"usage: python3 -m piarxtia.eye {{{'|'.join(PATTERNS_BY_NAME)}}}")
+    print(pattern_include(PATTERNS_BY_NAME[sys.argv[1]]()), end="")

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from piarxtia.eye import EyeError, eye_opening, prbs7, pwl_points, read_waveform
+from piarxtia import eye
+from piarxtia.eye import EyeError, eye_opening, prbs7, pwl_points, read_waveform, zero_opening
 
 CASES = Path(__file__).parent / "cases"
 
@@ -156,9 +157,23 @@ def test_pwl_points_prbs(bits):
     assert np.array_equal(np.interp(middles, times, values), np.where(bits == 1, 20e-6, 0.0))
 
 
+def test_pwl_points_held_lead_in():
+    points = pwl_points([1, 0, 0], bit_period=1.0, edge=0.1, low=-2.0, high=3.0, start=2.0, held=0.5)
+    print("corners", points)
+    expected = [(0.0, 0.5), (2.0, 0.5), (2.1, 3.0), (3.0, 3.0), (3.1, -2.0), (5.0, -2.0)]
+    assert len(points) == len(expected)
+    for (time, value), (expected_time, expected_value) in zip(points, expected):
+        assert time == pytest.approx(expected_time, abs=1e-12)
+        assert value == expected_value
+
+
 @pytest.mark.parametrize(
     "arguments",
     [
+        dict(bits=[0, 1], bit_period=1.0, edge=0.1, start=0.0, held=0.5),
+        dict(bits=[0, 1], bit_period=1.0, edge=0.1, start=-1.0, held=0.5),
+        dict(bits=[0, 1], bit_period=1.0, edge=0.1, start=1.0, held=float("nan")),
+        dict(bits=[0, 1], bit_period=1.0, edge=0.1, start=1.0, held="0.5"),
         dict(bits=[0, 1], bit_period=1.0, edge=1.0),
         dict(bits=[0, 1], bit_period=1.0, edge=0.0),
         dict(bits=[0, 1], bit_period=0.0, edge=0.1),
@@ -305,6 +320,78 @@ def test_single_delay(bits):
     assert result.delay == 0.0
 
 
+def centred_train(bits, centre, weights=None):
+    """Pulse train about centre: a 1 peaks AMPLITUDE / 2 above it and a 0 as far below, scaled by weights."""
+    weights = 2 * np.asarray(bits) - 1 if weights is None else weights
+    time, voltage = pulse_train(bits, weights)
+    return time, centre + (voltage - BASELINE) / 2
+
+
+def measure_zero(time, voltage, bits, window=WINDOW):
+    return zero_opening(time, voltage, bits, BIT, START, window, phases=PHASES, max_delay_bits=4)
+
+
+@pytest.mark.parametrize("centre, expected", [(0.0, 0.020), (0.003, 0.014), (-0.003, 0.014),
+                                              (0.015, -0.010), (-0.015, -0.010)])
+def test_known_zero_opening(bits, centre, expected):
+    # The opening about zero is the amplitude less twice the centre's distance from zero
+    time, voltage = centred_train(bits, centre)
+    result = measure_zero(time, voltage, bits)
+    centred = measure(time, voltage, bits)
+    print(f"eye centred at {centre * 1e3:+.0f} mV: {result.opening * 1e3:.6f} mV about zero at "
+          f"{result.delay * 1e12:.3f} ps, {centred.opening * 1e3:.6f} mV about its centre")
+    assert result.opening == pytest.approx(expected, abs=1e-12)
+    assert result.delay == pytest.approx(PEAK_DELAY, abs=1e-16)
+    assert centred.opening == pytest.approx(AMPLITUDE, abs=1e-12)
+
+
+def test_zero_opening_scales(bits):
+    time, voltage = centred_train(bits, 0.003)
+    result = measure_zero(time, 2 * voltage, bits)
+    print(f"doubled waveform opens {result.opening * 1e3:.3f} mV about zero")
+    assert result.opening == pytest.approx(0.028, abs=1e-12)
+
+
+def test_zero_opening_of_swapped_bits_is_negative(bits):
+    time, voltage = centred_train(bits, 0.0)
+    result = measure_zero(time, voltage, 1 - bits)
+    print(f"swapped ones and zeros open {result.opening * 1e3:.3f} mV about zero")
+
+    # Half a bit from the peak, own pulse and neighbour give a third of the amplitude each
+    assert result.opening == pytest.approx(-2 * AMPLITUDE / 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("one_weights, zero_weights", [
+    ((0.4, 0.6), (-0.7, -0.9)),
+    ((0.6, 0.4), (-0.9, -0.7)),
+    ((0.7, 0.9), (-0.4, -0.6)),
+    ((0.9, 0.7), (-0.6, -0.4)),
+])
+def test_zero_opening_takes_the_smaller_margin(bits, one_weights, zero_weights):
+    # Margins of 4 and 7 mV in either order give 8 mV about zero, and 11 mV about the centre
+    weights = 2.0 * bits - 1
+    weights[[pick(bits, 1, 20), pick(bits, 1, 230)]] = one_weights
+    weights[[pick(bits, 0, 25), pick(bits, 0, 225)]] = zero_weights
+    time, voltage = centred_train(bits, 0.0, weights)
+    result = measure_zero(time, voltage, bits)
+    centred = measure(time, voltage, bits)
+    print(f"ones {one_weights}, zeros {zero_weights}: {result.opening * 1e3:.6f} mV about zero, "
+          f"{centred.opening * 1e3:.6f} mV about the centre")
+    assert result.opening == pytest.approx(0.008, abs=1e-12)
+    assert result.delay == pytest.approx(PEAK_DELAY, abs=1e-16)
+    assert centred.opening == pytest.approx(0.011, abs=1e-12)
+
+
+@pytest.mark.parametrize("phases_late", [3, 40])
+def test_zero_opening_follows_the_delay(bits, phases_late):
+    shift = phases_late * BIT / PHASES
+    time, voltage = centred_train(bits, 0.003)
+    result = measure_zero(time + shift, voltage, bits, window=(WINDOW[0] + shift, WINDOW[1]))
+    print(f"{phases_late} phases late: {result.opening * 1e3:.6f} mV about zero at {result.delay * 1e12:.3f} ps")
+    assert result.opening == pytest.approx(0.014, abs=1e-12)
+    assert result.delay == pytest.approx(PEAK_DELAY + shift, abs=1e-16)
+
+
 def good_arguments(bits):
     time, voltage = pulse_train(bits)
     return dict(time=time, voltage=voltage, bits=bits, bit_period=BIT, start=START, window=WINDOW)
@@ -351,16 +438,65 @@ def test_good_arguments_pass(bits):
     assert eye_opening(**good_arguments(bits)).opening == pytest.approx(AMPLITUDE, abs=1e-12)
 
 
+@pytest.mark.parametrize("opening", [eye_opening, zero_opening])
 @pytest.mark.parametrize("change, message", EYE_CASES)
-def test_garbled_eye_input_raises(bits, change, message):
+def test_garbled_eye_input_raises(bits, change, message, opening):
     with pytest.raises(EyeError, match=message):
-        eye_opening(**change(good_arguments(bits)))
+        opening(**change(good_arguments(bits)))
 
 
+@pytest.mark.parametrize("opening", [eye_opening, zero_opening])
 @pytest.mark.parametrize("phases, max_delay_bits", [(0, 4), (64, -1), (64.0, 4), (64, True)])
-def test_bad_sweep_raises(bits, phases, max_delay_bits):
+def test_bad_sweep_raises(bits, phases, max_delay_bits, opening):
     with pytest.raises(EyeError):
-        eye_opening(**good_arguments(bits), phases=phases, max_delay_bits=max_delay_bits)
+        opening(**good_arguments(bits), phases=phases, max_delay_bits=max_delay_bits)
+
+
+# Bench patterns
+
+
+def test_eye_pattern():
+    pattern = eye.eye_pattern()
+    print(f"{pattern.bits.size} bits from {pattern.start * 1e9:g} ns, read {pattern.window} s")
+    assert np.array_equal(pattern.bits, prbs7(254))
+    assert pattern.start == pytest.approx(eye.LEAD_IN_BITS * BIT, abs=1e-18)
+    assert eye.LEAD_IN_BITS >= 2
+    assert pattern.window[0] == pytest.approx(pattern.start + 127 * BIT, abs=1e-18)
+    assert pattern.window[1] == pytest.approx(pattern.start + 254 * BIT, abs=1e-18)
+    assert pattern.stop == pattern.window[1]
+
+
+def test_cid_pattern():
+    pattern = eye.cid_pattern()
+    bits = pattern.bits
+    text = "".join(map(str, bits))
+    ones = [len(run) for run in text.replace("0", " ").split()]
+    zeros = [len(run) for run in text.replace("1", " ").split()]
+    print(f"{bits.size} bits, longest runs {max(ones)} ones and {max(zeros)} zeros")
+    assert bits.size == 127 + 72 + 127 + 72 + 20
+    assert ones.count(72) == 1 and zeros.count(72) == 1
+    assert sorted(ones)[-2] <= 7 and sorted(zeros)[-2] <= 6
+
+    # The ones come first, and the window opens where they do
+    assert text.index("1" * 72) == 127 and text.index("0" * 72) == 127 + 72 + 127
+    assert pattern.window[0] == pytest.approx(pattern.start + 127 * BIT, abs=1e-18)
+    assert pattern.window[1] == pytest.approx(pattern.start + bits.size * BIT, abs=1e-18)
+    assert pattern.stop == pattern.window[1]
+
+    # Each stretch between the runs is a whole PRBS7 period
+    period = "".join(map(str, prbs7(127)))
+    for stretch in (text[:127], text[199:326]):
+        assert stretch in period + period
+
+
+def test_pattern_levels_hold_the_average():
+    pattern = eye.eye_pattern()
+    points = pwl_points(pattern.bits, BIT, eye.EDGE, 0.0, 1.0, start=pattern.start, held=0.5)
+    times = np.array([time for time, _ in points])
+    values = np.array([value for _, value in points])
+    middles = pattern.start + (np.arange(pattern.bits.size) + 0.5) * BIT
+    assert np.all(np.interp(np.linspace(0, pattern.start, 9), times, values) == 0.5)
+    assert np.array_equal(np.interp(middles, times, values), pattern.bits.astype(float))
 
 
 # wrdata files

@@ -12,6 +12,8 @@ IPD vdd pda dc {iavg}
 set num_threads=1
 op
 echo "r_vin = $&v(in)"
+let vocm = (v(outp) + v(outn)) / 2
+echo "r_vocm = $&vocm"
 
 * room for the pfet that feeds ibias, and for its mirror device
 let headroom = v(vdd) - v(ibias)

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -34,6 +36,15 @@ SIGNAL_PATH = {
     "xbuf.xmk2": ("xbuf", "vsf", {"outn", "vss"}),
 }
 SINKS = ("xpa.xmt1", "xpa.xmt2", "xbuf.xmk1", "xbuf.xmk2")
+# Offset loop's sense tail and injection devices, found in the same way
+DCOC_DEVICES = {
+    "xdcoc.xmpt": ("xdcoc", "ibt", {"tail", "vdd"}),
+    "xdcoc.xmnv": ("xdcoc", "y", {"nv", "nvs"}),
+    "xdcoc.xmpi": ("xdcoc", "nv", {"srep", "vdd"}),
+    "xdcoc.xmns": ("xdcoc", "idc", {"srep", "ns"}),
+}
+# Average photocurrent of the second operating point, the top of the range, for the injection devices
+LOADED_IAVG = 50e-6
 # Trim switches sit in triode by design, so the saturation check leaves them out
 SWITCH_GATE = re.compile(r"trim\d")
 # Bias devices below this current are left out of the bias margin
@@ -41,6 +52,11 @@ CARRYING = 100e-9
 # Codes that a part reading low at code 8 can be trimmed to
 TOP_CODES = (13, 14, 15)
 SUPPLY_FIGURES = ("supply_gain", "supply_1meg", "supply_100meg", "supply_1g")
+
+# Settle bench: its three transients, the band about the final value, and the stretch at the end that must be at rest
+SETTLE_RUNS = ("step", "enable", "power")
+SETTLE_BAND = 2e-3
+SETTLE_TAIL = 10e-6
 
 # Offset contributors: kit matching constants by their names in models_global.spice, and the steps
 MISMATCH_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
@@ -443,26 +459,36 @@ def offset_contributors(corner, ohm):
     log(f"  with a draw for each of an instance's m fingers, as on silicon: {1e6 * math.sqrt(fingers) / ohm:.3f} uA")
 
 
-def read_eye(corner, waveform):
-    """Eye opening of the bench pattern, read on its second period."""
-    bits = eye.pattern_bits()
+def read_eye(corner, waveform, pattern):
+    """Eye opening and opening about zero of a bench pattern, read inside its window."""
     time, differential = eye.read_waveform(corner.folder / waveform)
-    window = (eye.PRBS7_PERIOD * BIT_PERIOD, len(bits) * BIT_PERIOD)
-    return eye.eye_opening(time, differential, bits, BIT_PERIOD, 0.0, window)
-
-
-def eye_deck(corner, code, name):
-    values, _ = corner.run_deck(DECKS / "eye.sp", code, name)
-    expect(values, ["done"], name)
-    return read_eye(corner, "eye.txt")
+    arguments = (time, differential, pattern.bits, BIT_PERIOD, pattern.start, pattern.window)
+    return eye.eye_opening(*arguments), eye.zero_opening(*arguments)
 
 
 def bench_eye(corner):
     code = bench_code(corner)
-    log(f"1 Gb/s PRBS7, 20 uA pp about {corner.iavg * 1e6:g} uA, eye read on the second pattern")
-    opening = eye_deck(corner, code, "eye")
+    log(f"1 Gb/s PRBS7, 20 uA pp about {corner.iavg * 1e6:g} uA after {eye.LEAD_IN_BITS} bits at the average, "
+        "eye read on the second pattern")
+    values, _ = corner.run_deck(DECKS / "eye.sp", code, "eye")
+    expect(values, ["done"], "eye")
+    opening, about_zero = read_eye(corner, "eye.txt", eye.eye_pattern())
     figure("eye_mv", opening.opening * 1e3)
     figure("eye_delay_ps", opening.delay * 1e12)
+    figure("eye_zero_mv", about_zero.opening * 1e3)
+    figure("eye_zero_delay_ps", about_zero.delay * 1e12)
+
+
+def bench_cid(corner):
+    code = bench_code(corner)
+    log(f"1 Gb/s PRBS7 with runs of {eye.CID_RUN_BITS} ones and {eye.CID_RUN_BITS} zeros, 20 uA pp about "
+        f"{corner.iavg * 1e6:g} uA, read from the first run to the end")
+    values, _ = corner.run_deck(DECKS / "cid.sp", code, "cid")
+    expect(values, ["done"], "cid")
+    opening, about_zero = read_eye(corner, "cid.txt", eye.cid_pattern())
+    figure("eye_mv", opening.opening * 1e3)
+    figure("eye_zero_mv", about_zero.opening * 1e3)
+    figure("eye_zero_delay_ps", about_zero.delay * 1e12)
 
 
 def bench_bw(corner):
@@ -486,11 +512,18 @@ def bench_zin(corner):
 
 def bench_noise(corner):
     code = bench_code(corner)
-    log("input-referred noise, 10 kHz to 1 GHz")
-    values, output = corner.run_deck(DECKS / "noise.sp", code, "noise")
+    log("input-referred noise, 10 kHz to 1 GHz, in the receiver mode")
+    values, output = corner.run_deck(DECKS / "noise.sp", code, "noise", loop=1)
     inoise, onoise = expect(values, ["inoise", "onoise"], "noise")
-    figure("irn_ua", inoise * 1e6)
     noise_summary(output, onoise, inoise, schematic_names(corner))
+    log("the same in the DC-coupled mode")
+    values, _ = corner.run_deck(DECKS / "noise.sp", code, "noise_dc", loop=0)
+    inoise_dc = expect(values, ["inoise"], "noise_dc")[0]
+    if not inoise_dc > 0:
+        raise BenchError(f"noise_dc: integrated input noise {inoise_dc} is not positive")
+    figure("irn_ua", inoise * 1e6)
+    figure("irn_dc_ua", inoise_dc * 1e6)
+    figure("irn_ratio", inoise / inoise_dc)
 
 
 def device_key(cell, model, words):
@@ -540,8 +573,19 @@ def noise_summary(output, onoise, inoise, names):
         log(f"  {device:24s} {power * scale * 1e12:8.4f}  {100 * power / onoise ** 2:5.1f} %")
 
 
-def operating_point(corner, code, tag, table=True):
-    values, output = corner.run_deck(DECKS / "op.sp", code, f"op_{tag}", iavg=0.0)
+def worst_fingers(devices, nets, signatures):
+    """{role: (margin, device)} for the finger with the least V_DS - V_dsat of each device in signatures."""
+    found = {}
+    for name, v in devices.items():
+        margin = abs(v["vds"]) - abs(v["vdsat"])
+        for role, signature in signatures.items():
+            if nets[name] == signature and (role not in found or margin < found[role][0]):
+                found[role] = (margin, name)
+    return found
+
+
+def operating_point(corner, code, tag, table=True, iavg=0.0):
+    values, output = corner.run_deck(DECKS / "op.sp", code, f"op_{tag}", iavg=iavg)
     devices = show_table(output)
     nets = mos_nets(corner)
     missing = [name for name in devices if name not in nets]
@@ -549,22 +593,28 @@ def operating_point(corner, code, tag, table=True):
         raise BenchError(f"op: no nets in the netlist for {', '.join(missing[:5])}")
 
     # Worst finger of each signal-path device
-    margins, fingers = {}, {}
-    for name, v in devices.items():
-        for role, signature in SIGNAL_PATH.items():
-            if nets[name] == signature and (role not in margins or abs(v["vds"]) - abs(v["vdsat"]) < margins[role]):
-                margins[role], fingers[role] = abs(v["vds"]) - abs(v["vdsat"]), name
-    if len(margins) != len(SIGNAL_PATH):
-        raise BenchError(f"op: found {len(margins)} of the {len(SIGNAL_PATH)} signal-path devices")
+    found = worst_fingers(devices, nets, SIGNAL_PATH)
+    if len(found) != len(SIGNAL_PATH):
+        raise BenchError(f"op: found {len(found)} of the {len(SIGNAL_PATH)} signal-path devices")
+    margins = {role: margin for role, (margin, _) in found.items()}
+    fingers = {role: name for role, (_, name) in found.items()}
     sinks = {name: margins[name] for name in margins if name in SINKS}
 
     def which(role):
         return role if fingers[role] == role else f"{role} ({fingers[role]})"
 
     worst = min(margins, key=margins.get)
-    log(f"code {code}: tightest signal-path device {which(worst)} at {margins[worst]:.3f} V")
+    where = f"code {code}, {iavg * 1e6:g} uA"
+    log(f"{where}: tightest signal-path device {which(worst)} at {margins[worst]:.3f} V")
     tightest_sink = min(sinks, key=sinks.get)
-    log(f"code {code}: tightest tail or follower sink {which(tightest_sink)} at {sinks[tightest_sink]:.3f} V")
+    log(f"{where}: tightest tail or follower sink {which(tightest_sink)} at {sinks[tightest_sink]:.3f} V")
+
+    # Offset loop's tail and injection
+    loop = worst_fingers(devices, nets, DCOC_DEVICES)
+    if len(loop) != len(DCOC_DEVICES):
+        raise BenchError(f"op: found {len(loop)} of the {len(DCOC_DEVICES)} offset-loop devices")
+    tightest_loop = min(loop, key=lambda role: loop[role][0])
+    log(f"{where}: tightest offset-loop device {tightest_loop} at {loop[tightest_loop][0]:.3f} V")
 
     # Bias devices that carry current
     bias = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in devices.items()
@@ -572,23 +622,24 @@ def operating_point(corner, code, tag, table=True):
     if not bias:
         raise BenchError(f"op: no bias device carries more than {CARRYING * 1e9:g} nA")
     worst_bias = min(bias, key=bias.get)
-    log(f"code {code}: tightest bias device {worst_bias} at {bias[worst_bias]:.3f} V")
+    log(f"{where}: tightest bias device {worst_bias} at {bias[worst_bias]:.3f} V")
 
     # Saturation of every device that carries current
     switches = {name for name in devices if SWITCH_GATE.fullmatch(nets[name][1])}
     out = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in devices.items()
            if name not in switches and abs(v["id"]) > CARRYING and abs(v["vds"]) < abs(v["vdsat"])}
     listed = ", ".join(f"{name} {margin:.3f} V" for name, margin in sorted(out.items(), key=lambda item: item[1]))
-    log(f"code {code}: out of saturation: {listed or 'none'}")
+    log(f"{where}: out of saturation: {listed or 'none'}")
 
     if table:
         for name, v in sorted(devices.items()):
             if name not in switches:
                 log(f"  {name:18s} id {v['id'] * 1e6:8.2f} uA  vgs {v['vgs']:6.3f}  vds {v['vds']:6.3f}  "
                     f"vdsat {v['vdsat']:6.3f}  margin {abs(v['vds']) - abs(v['vdsat']):6.3f}")
-    vin, headroom, mirror = expect(values, ["vin", "ibias_headroom", "mirror_margin"], "op")
+    vin, headroom, mirror, vocm = expect(values, ["vin", "ibias_headroom", "mirror_margin", "vocm"], "op")
     return {
         "vin_v": vin,
+        "vocm_v": vocm,
         "ibias_headroom_v": headroom,
         "mirror_margin_v": mirror,
         "path_margin_v": margins[worst],
@@ -596,6 +647,7 @@ def operating_point(corner, code, tag, table=True):
         "vgs_max_v": max(abs(v["vgs"]) for v in devices.values()),
         "vds_max_v": max(abs(v["vds"]) for v in devices.values()),
         "bias_margin_v": bias[worst_bias],
+        "dcoc_margin_v": loop[tightest_loop][0],
     }
 
 
@@ -616,7 +668,8 @@ def show_table(output):
                 raise BenchError(f"op: unreadable show line {line!r}")
             for name, value in zip(names, fields[1:]):
                 devices[name][fields[0]] = float(value)
-    devices = {name: v for name, v in devices.items() if name.startswith(("xfe.", "xpa.", "xbuf.", "xbias."))}
+    devices = {name: v for name, v in devices.items()
+               if name.startswith(("xfe.", "xpa.", "xbuf.", "xbias.", "xdcoc."))}
     for name, v in devices.items():
         if set(v) != {"vgs", "vds", "vdsat", "id"}:
             raise BenchError(f"op: incomplete values for {name}")
@@ -630,6 +683,9 @@ def bench_op(corner):
     log(f"operating point at the default code and at the trimmed code {code}")
     default = operating_point(corner, trim.DEFAULT_CODE, "default")
     trimmed = operating_point(corner, code, "trimmed")
+    log(f"offset loop at the trimmed code with {LOADED_IAVG * 1e6:g} uA")
+    loaded = operating_point(corner, code, "trimmed_loaded", table=False, iavg=LOADED_IAVG)
+    trimmed["dcoc_margin_v"] = min(trimmed["dcoc_margin_v"], loaded["dcoc_margin_v"])
     log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
     top = {top_code: operating_point(corner, top_code, f"code{top_code}", table=False) for top_code in TOP_CODES}
     figure("code", code)
@@ -644,13 +700,81 @@ def bench_op(corner):
 
 def bench_supply(corner):
     code = bench_code(corner)
-    log("differential output per volt of supply, 1 MHz to 1 GHz, and the eye with a 10 mV step on vdd at 150 ns")
+    log("differential output per volt of supply, 1 MHz to 1 GHz, and the eye with a 10 mV step on vdd at 154 ns")
     values, _ = corner.run_deck(DECKS / "supply.sp", code, "supply")
     for name, value in zip(SUPPLY_FIGURES, expect(values, SUPPLY_FIGURES, "supply")):
         figure(f"{name}_db", value)
     expect(values, ["done"], "supply")
-    opening = read_eye(corner, "supply_eye.txt")
+    opening, about_zero = read_eye(corner, "supply_eye.txt", eye.eye_pattern())
     figure("eye_step_mv", opening.opening * 1e3)
+    figure("eye_step_zero_mv", about_zero.opening * 1e3)
+
+
+def settling_time(time, value, event, band=SETTLE_BAND, tail=SETTLE_TAIL):
+    """Time from event until value stays within band of its last sample.
+
+    The run's last stretch of length tail must move by at most a tenth of band, or its last sample is no final value.
+    """
+    try:
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"settle: waveform is not numeric: {error}") from None
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("settle: time and value must be equal 1-D arrays of 2 or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and math.isfinite(event)):
+        raise BenchError("settle: a time, value or the event is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise BenchError("settle: time is not strictly increasing")
+    if not time[0] <= event < time[-1] - tail:
+        raise BenchError(f"settle: event at {event:.6g} s leaves no {tail:.6g} s before the end of the run, "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+
+    # Check that the run has come to rest
+    final = value[-1]
+    last = value[time >= time[-1] - tail]
+    drift = last.max() - last.min()
+    if last.size < 2 or drift > band / 10:
+        raise BenchError(f"settle: the last {tail * 1e6:g} us still move by {drift * 1e3:.3f} mV, more than "
+                         f"{band / 10 * 1e3:g} mV, so the run is too short to give a final value")
+
+    # Find the last sample outside the band, and interpolate to where the band is reached
+    deviation = value - final
+    outside = np.flatnonzero((np.abs(deviation) > band) & (time >= event))
+    if not outside.size:
+        return 0.0
+    index = outside[-1]
+    edge = math.copysign(band, deviation[index])
+    share = (deviation[index] - edge) / (deviation[index] - deviation[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]) - event)
+
+
+def slowest(times):
+    """(name, time) of the largest of the settling times given by name."""
+    if not times:
+        raise BenchError("settle: no settling times")
+    name = max(times, key=times.get)
+    return name, times[name]
+
+
+def bench_settle(corner):
+    code = bench_code(corner)
+    log(f"settling to within {SETTLE_BAND * 1e3:g} mV of the end of the run, at {LOADED_IAVG * 1e6:g} uA: "
+        "after the average steps from 0, after dcoc_en rises, after vdd and ibias ramp from 0 in 1 us")
+    values, _ = corner.run_deck(DECKS / "settle.sp", code, "settle", iavg=LOADED_IAVG, loop=1)
+    events = expect(values, [f"{name}_at" for name in SETTLE_RUNS], "settle")
+    times = {}
+    for name, event in zip(SETTLE_RUNS, events):
+        time, differential = eye.read_waveform(corner.folder / f"settle_{name}.txt")
+        times[name] = settling_time(time, differential, event)
+        log(f"{name} at {event * 1e6:g} us: final {differential[-1] * 1e3:.3f} mV, swing "
+            f"{differential.min() * 1e3:.2f} to {differential.max() * 1e3:.2f} mV, "
+            f"settled after {times[name] * 1e6:.2f} us")
+    for name in SETTLE_RUNS:
+        figure(f"settle_{name}_us", times[name] * 1e6)
+    name, longest = slowest(times)
+    log(f"slowest: {name}")
+    figure("settle_us", longest * 1e6)
 
 
 BENCHES = {
@@ -661,6 +785,8 @@ BENCHES = {
     "noise": bench_noise,
     "op": bench_op,
     "supply": bench_supply,
+    "cid": bench_cid,
+    "settle": bench_settle,
 }
 
 

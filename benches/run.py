@@ -614,7 +614,8 @@ def operating_point(corner, code, tag, table=True, iavg=0.0):
     if len(loop) != len(DCOC_DEVICES):
         raise BenchError(f"op: found {len(loop)} of the {len(DCOC_DEVICES)} offset-loop devices")
     tightest_loop = min(loop, key=lambda role: loop[role][0])
-    log(f"{where}: tightest offset-loop device {tightest_loop} at {loop[tightest_loop][0]:.3f} V")
+    listed = ", ".join(f"{role} {margin:.3f} V" for role, (margin, _) in loop.items())
+    log(f"{where}: offset-loop tail and injection from saturation: {listed}")
 
     # Bias devices that carry current
     bias = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in devices.items()

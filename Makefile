@@ -17,7 +17,7 @@ typical: setup layout model
 	@printf '%s\n' $(TYPICAL) | xargs -P $(JOBS) -I BENCH sh -c \
 		'signoff sim signoff/piarxtia.toml BENCH --corner tt --samples 0 > build/typical/BENCH.log 2>&1; echo "BENCH $$?" >> build/typical/status'
 	@for bench in $(TYPICAL); do \
-		echo "== $$bench"; grep -E "^($$bench tt|row) " build/typical/$$bench.log; \
+		echo "== $$bench"; grep -E "^($$bench tt[: ]|row )" build/typical/$$bench.log; \
 	done
 	@failed=$$(awk '$$2 != 0 {print $$1}' build/typical/status); \
 		test $$(wc -l < build/typical/status) -eq $(words $(TYPICAL)) || { echo "a bench gave no status"; exit 1; }; \

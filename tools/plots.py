@@ -187,11 +187,11 @@ def plot_noise(runs, typical):
 
 def plot_eye(values, folder):
     # Read the waveform and check it against the bench's own opening
-    bits = eye.pattern_bits()
+    pattern = eye.eye_pattern()
     period = eye.BIT_PERIOD
     time_, differential = eye.read_waveform(folder / "eye.txt")
-    window = (eye.PRBS7_PERIOD * period, bits.size * period)
-    opening = eye.eye_opening(time_, differential, bits, period, 0.0, window)
+    window = pattern.window
+    opening = eye.eye_opening(time_, differential, pattern.bits, period, pattern.start, window)
     if "eye_mv" not in values or abs(values["eye_mv"] - opening.opening * 1e3) > 0.05:
         raise RunError(f"eye at {TYPICAL}: the waveform gives {opening.opening * 1e3:.2f} mV, "
                         f"the bench printed {values.get('eye_mv')}")
@@ -206,7 +206,7 @@ def plot_eye(values, folder):
     steps = np.linspace(0, 2 * period, 201)
     traces = [np.column_stack([steps * 1e12, np.interp(start + steps, time_, differential) * 1e3])
               for start in starts]
-    sampling = np.mod(opening.delay - first, period)
+    sampling = np.mod(pattern.start + opening.delay - first, period)
 
     figure_, axis = axes(f"Eye at {TYPICAL}, 1 Gb/s PRBS7, 20 uA pp about 0 uA average, trimmed code\n"
                          f"{TRANSISTORS}, opening {opening.opening * 1e3:.1f} mV")

@@ -43,14 +43,19 @@ def sense_load(corner, code):
 
 def bench_dcoc(corner):
     code = bench_code(corner)
-    log(f"offset loop at {corner.iavg * 1e6:g} uA: residual 198 us after dcoc_en rises, low corner from AC")
+    log(f"offset loop at {corner.iavg * 1e6:g} uA: residual 198 us after dcoc_en rises, low corner from AC, "
+        "residual at -40 and +90 uA of input current")
     values, _ = corner.run_deck(DECKS / "dcoc.sp", code, "dcoc")
-    held, offset, drift, _ = expect(values, ["held_mv", "offset_signed_mv", "drift_mv", "done"], "dcoc")
+    names = ["held_mv", "offset_signed_mv", "drift_mv", "range_low_mv", "range_high_mv", "done"]
+    held, offset, drift, range_low, range_high, _ = expect(values, names, "dcoc")
     figure("code", code)
     figure("offset_mv", abs(offset))
     figure("offset_signed_mv", offset)
     figure("held_mv", held)
     figure("drift_mv", drift)
+    figure("range_low_mv", range_low)
+    figure("range_high_mv", range_high)
+    figure("range_mv", max(abs(range_low), abs(range_high)))
 
     # A loop with the wrong sign has no low corner, which leaves the corner row without a figure
     corner_hz, peaking = loop.low_corner(*loop.read_response(corner.folder / "dcoc_ac.txt"))

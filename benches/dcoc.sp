@@ -37,6 +37,16 @@ echo "r_drift_mv = $&drift_mv"
 ac dec 20 100 10e6
 let tz = db(v(outp) - v(outn))
 wrdata dcoc_ac.txt tz
+
+* residual at the ends of the net injection range, -40 and +90 uA referred to in
+alter ipd dc = -40e-6
+op
+let range_low_mv = (v(outp) - v(outn)) * 1e3
+echo "r_range_low_mv = $&range_low_mv"
+alter ipd dc = 90e-6
+op
+let range_high_mv = (v(outp) - v(outn)) * 1e3
+echo "r_range_high_mv = $&range_high_mv"
 echo "r_done = 1"
 .endc
 .end

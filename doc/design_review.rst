@@ -107,3 +107,108 @@ The first cut was then read as netlists and benches and run at crossings of the 
      - low
      - The trim bench prints the offset referred to the input and logs its largest contributors, each device's output step for 1 mV of threshold or 0.1 % of resistance times the kit's sigma for that instance. Input and replica devices and loads are drawn in common centroid.
      - offset_mismatch at tt on the extracted core: 3 sigma of 31.6 mV over 10 samples, about 31 uA at the input. The contributor log gives 10.3 uA for one sigma, led by the followers (28 % each, overstated because the schematic buffer draws one value for all eight fingers of each), then the fixed legs of the loads and the post-amplifier pair, and 7.2 uA when each finger draws its own value.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The front end with frontend and postamp drawn and the model in place was read as netlists, benches, layout script and extracted netlists, and probed at four corners with decks of the reviewer's own. A second check read the GDS and the extracted netlists. Results in this table are from `signoff run signoff/piarxtia.toml`, `signoff run signoff/frontend.toml` and `signoff run signoff/postamp.toml` as `make test` makes them, on the extracted frontend and postamp with bias, reffilter, buffer and dcoc from their schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its result
+   * - 17
+     - outp - outn follows the average photocurrent (about 50 mV at 50 uA at every corner) and mismatch adds up to 32 mV at 3 sigma, against a signal of plus and minus 10 mV, so a zero-threshold decision sees only ones above about 10 uA.
+     - high
+     - The offset-cancellation loop, a new leaf dcoc: an lvt pfet sense pair behind 47 kOhm resistors, a cascoded load mirror, an 8 pF integrator with a 62 kOhm zero resistor, and a degenerated V-to-I device mirrored five times into srep, against a fixed sink of 50 uA matched to the injection's reference. A new pin dcoc_en selects the receiver mode (1) or the DC-coupled mode (0), in which the integrator is held on the reference and the net injection is zero. doc/failures.md keeps the six designs that failed on the way.
+     - dcoc bench, own rows in CI: residual offset at 0, 25 and 50 uA at most 0.66 mV at every corner (ff_rhigh_hot_lv, 50 uA; limit 2 mV), 2.16 mV at 3 sigma over 10 mismatch samples at tt (limit 3 mV), low corner 13.1 to 36.4 kHz (limit 10 to 50 kHz), sense load 2.88 fF at most (limit 5 fF). The eye about zero (eye bench) is at least 17.81 mV at every corner and 17.44 mV over mismatch, and 17.68 mV with runs of 72 identical digits (cid bench), against 12 mV. The planted fault dcoc_sense_swap (sense inputs swapped) is caught by dcoc_offset.
+   * - 18
+     - The output common mode runs from 0.506 V (ss_cold) to 1.005 V (ff_cold), and the datasheet gave tt and ss_cold only.
+     - medium
+     - The op bench prints the output common mode at every corner, and the datasheet gives all six. The limiting amplifier's input must take the range (finding 29).
+     - op bench: 0.506 V at ss_cold, 0.765 V at tt, 1.007 V at ff_cold.
+   * - 19
+     - The fixture returned the photodiode's capacitance to ideal ground. On a moving rail the output moves 0.061 V/V at 100 MHz and 0.58 V/V at 1 GHz, and the datasheet did not say where the cathode goes.
+     - medium
+     - The cathode goes to vdd, and the fixture puts it there, with the photocurrent drawn from vdd. A filtered photodiode-bias pin was not added.
+     - supply bench in the receiver mode with the cathode on vdd, 0 / 50 uA: at tt -39.9 / -39.5 dB at 1 MHz, -47.1 / -47.3 dB at 100 MHz, -13.8 / -13.7 dB at 1 GHz; at ss_hot -44.9 / -44.6, -41.4 / -41.5, -10.4 / -10.3 dB (`signoff sim signoff/piarxtia.toml supply --corner ss_hot`). Own row supply_eye 19.38 mV at tt.
+   * - 20
+     - No bench ran power-up. After vdd and ibias ramp from 0 in 1 us, the front end alone came within 1 mV after 28.2 us at ss_cold, set by the 1 MOhm and 4 pF on vg.
+     - medium
+     - A settle bench with three transients: the average stepping from 0 to 50 uA, dcoc_en rising at 50 uA, and vdd, ibias, the trim pins and dcoc_en ramping from 0 in 1 us at 50 uA. No precharge of vg was needed.
+     - Own row settle (at most 100 us) at every corner in CI: power-up is the slowest, 61.0 us at ss_hot and 31.9 us at ff_cold. The step and the rising mode pin take 12.9 to 32.0 us.
+   * - 21
+     - The model read the trim pins at half the supply, while the transistors need a 1 within about 0.3 V of vdd.
+     - low
+     - The model reads each trim pin with a smooth step at vdd - vsg_switch, and dcoc_en at a fraction of vdd, both fitted by the model bench from sweeps of the transistors' pins. The datasheet gives the pin levels. The model bench measured the shift with the pins that are 1 at 1.0 V as 0.12 dB at ss_hot (code 4) and 1.88 dB at ff_cold (code 13), not the review's 0.28 and 0.94 dB, whose conditions the review does not give.
+     - model bench, own figures: with those pins at 1.0 V the model differs from the transistors by 0.053 dB at tt, 0.013 dB at ss_hot and 0.225 dB at ff_cold, where one smooth step cannot follow the switches' slow turn-off (`signoff sim signoff/piarxtia.toml model --corner CORNER`). At 1.5 V the transistors keep their gain within 0.001 dB at tt.
+   * - 22
+     - Each fixed-leg resistor head had one via and one via2 for up to 0.314 mA, s1 and s2 had 2 via2 a side for 0.80 mA, and the post-amplifier's 1.6 mA returned on a 0.29 um met1 strip.
+     - high
+     - layout/core.py sizes every via array and strap for the largest current of the op runs plus 10 %, at half the kit's 90 C limits. tools/currents.py runs the op bench at the six corners at codes 7 to 15 and writes tests/cases/layout_currents.txt, which names its command and commit.
+     - tests/test_layout.py reads both GDS files and that table and checks the resistor heads, s1 and s2 and the vss and vdd straps. On the old GDS it found 32 head failures and the 0.29 um strip. The largest currents are 0.333 mA in a fixed-leg unit (ff_cold, code 15), 1.34 mA through frontend's vdd and vss (ff_cold, code 7) and 0.813 mA a post-amplifier side (ss_hot, code 15).
+   * - 23
+     - The post-amplifier's MIM covered more of one tail than the other, and s2 carried 6.2 fF more than s1.
+     - medium
+     - The MIM sits above the tails, off every device and lower metal, and s1 and s2 are mirror-image met3 lines either side of it. The post-amplifier grew from 1257 to 1783 um2.
+     - Own row pa_s_match of signoff/postamp.toml (at most 2 fF): 0.72 fF (s1 99.3 fF, s2 100.0 fF). tests/test_layout.py checks that the MIM covers no device.
+   * - 24
+     - The frontend's CG row centre was 14.6 um from the nearest p-tap (postamp 11.5 um), against the 15 um latch-up limit.
+     - medium
+     - A p-tap strip under the CG row, and strips under and over the post-amplifier tails.
+     - tests/test_layout.py: the farthest nfet diffusion point is 5.85 um from a p-tap in frontend and 9.53 um in postamp (limit 10 um). The tails' 18 um fingers leave postamp 0.47 um of margin.
+   * - 25
+     - Trim switch bits 2 and 3 were common centroid and bits 0 and 1 were not. The input's CG fingers took both two-finger end diffusions.
+     - low
+     - Every trim bit is common centroid (bit 0 as two half-width fingers a side, which netgen adds up), and the CG devices are eight four-finger units in ABBA, each on its own diffusion, so input and replica have the same number of end fingers.
+     - tests/test_layout.py reads the centroid of every bit and the end fingers from the GDS. LVS of frontend matches in signoff.
+   * - 26
+     - Figures that named no run (the output common mode at ss_cold, the 87 % current split, the settling of a 2 uA step into the tail loop, the fault's 92.5 to 238 Ohm), and op_sinks_top's reason gave 61.4 dBOhm where the ss corners read 61.49.
+     - low
+     - The README and the datasheet name a run for every figure or drop it. op_sinks_top's reason gives what the trim bench reads at code 8 at 27 C.
+     - Reading: op_sinks_top's reason now says 61.47 dBOhm at ss_hot and ss_cold and 61.40 at ff_rhigh_hot_lv, the trim bench's tz_default27_dbohm in CI.
+
+Review of the plan for the receiver
+-----------------------------------
+
+The third version of the plan, which adds the offset loop and the limiting amplifier, was reviewed by reading with hand calculations. Findings 27 to 29 and 31 concern the limiting amplifier, which is not built yet, and stay open. Finding 30 is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its result
+   * - 27
+     - The sensitivity and bandwidth budgets could not both hold: at ss_hot the front end's noise over a 1.26 GHz chain is about 0.555 uA, 7.8 uA pp at Q = 7.03, and with the amplifier's share and a 1 mV residual about 10 uA against 8 uA.
+     - high
+     - In the plan: the chain's bandwidth is bounded above as well (0.75 to 1.3 GHz) and the sensitivity budget is 10 uA pp at the worst corner.
+     - Open: the limiting amplifier is not built (signoff/pending, limamp).
+   * - 28
+     - Four or five stages at 2.5 GHz give 1.09 or 0.96 GHz, not 1.5 GHz, and behind the front end's 1178 MHz at ss_rlow_hot_lv the chain falls to about 0.8 GHz.
+     - medium
+     - In the plan: the amplifier alone at least 1.2 GHz, with 2.8 and 3.1 GHz a stage for four and five stages.
+     - Open: the limiting amplifier is not built.
+   * - 29
+     - No input stage that the plan offered takes 0.51 to 1.0 V of common mode, and with vdd_la 0.36 V under vdd a pfet pair turns off.
+     - high
+     - In the plan: vdd_la within 50 mV of vdd, and three ways in to be weighed at ss_cold and ff_cold. The output common mode is now printed at every corner (finding 18).
+     - Open: the limiting amplifier is not built.
+   * - 30
+     - In the receiver mode the eye and rxd benches would start the loop on the wrong level, because the PRBS source started at iavg - 10 uA and the operating point centred the loop there.
+     - medium
+     - The pattern generator (piarxtia/eye.py) holds the photocurrent at its average for the operating point and a 4-bit lead-in, and the eye, supply and cid benches read their windows after it. The loop's own transients are in the settle bench.
+     - eye bench, own row eye_zero: 18.79 mV at tt and 50 uA with the loop closed, 17.81 mV worst (ss_rlow_hot_lv, 50 uA).
+   * - 31
+     - A single-ended CMOS output couples back into in as positive feedback, 0.69 mV at the output per edge through 0.1 fF.
+     - medium
+     - In the plan: a complementary pair rxd and rxdb routed together, and a bench case with 0.1 fF from each output to in and 1 Ohm between vss and vss_la.
+     - Open: the limiting amplifier is not built.

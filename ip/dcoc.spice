@@ -13,9 +13,9 @@ XRSN2 sn gn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ matched to XRSP2
 XMSH gp enb gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ joins the pair's gates in the DC-coupled mode, so the open-loop sense amplifier stays linear and its diode side never starves
 
 * sense amplifier bias from the 2.5 uA that bias sinks at ibt
-XMPB ibt ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ lvt, since the pfet_01v8 needs 1.2 V of V_SG at ss_cold
-XMPT tail ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 0.4 uA tail, sets the loop's corner near 20 kHz with the 8 pF integrator
-XMPC vbn ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA into the cascode bias
+XMPB ibt ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ lvt, since the pfet_01v8 needs 1.2 V of V_SG at ss_cold
+XMPT tail ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 0.35 uA tail, sets the loop's corner near 20 kHz with the 8 pF integrator
+XMPC vbn ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.17 uA into the cascode bias
 
 * sense pair, eight fingers a side, n-well on vdd
 XMS1A na gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=20 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ 704 um2 a side for 0.58 mV sigma of the pair; the n-well on vdd raises V_T, so the drains keep 0.2 V when hot
@@ -50,15 +50,15 @@ XRZ y yz vss sky130_fd_pr__res_high_po w=0.35 l=66.77 $ 62 kOhm, a zero on the r
 
 * injection reference, 10 uA from bias into a degenerated diode
 XMNR idc idc nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ lvt and wide, so the integrator reaches the top of the range below the pair's drains at ss_cold
-XRNR nr vss vss sky130_fd_pr__res_high_po w=0.69 l=18.2 $ 9 kOhm, twice 1/gm at 10 uA, so the injection's transconductance follows its current only weakly
+XRNR nr vss vss sky130_fd_pr__res_high_po w=0.69 l=15 $ 7.5 kOhm, 1.7 times 1/gm at 10 uA, so the injection's transconductance follows its current only weakly, and the pair's drains keep 0.25 V at +90 uA when hot
 
 * fixed sink, five copies of the reference
 XMNS srep idc ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40 $ 50 uA, so the net injection reaches -40 uA referred to in
-XRNS ns vss vss sky130_fd_pr__res_high_po w=0.69 l=18.2 m=5
+XRNS ns vss vss sky130_fd_pr__res_high_po w=0.69 l=15 m=5
 
 * injection, a copy of the reference driven from the integrator, mirrored five times into srep
 XMNV nv y nvs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ matched to XMNR
-XRNV nvs vss vss sky130_fd_pr__res_high_po w=0.69 l=18.2 $ matched to XRNR
+XRNV nvs vss vss sky130_fd_pr__res_high_po w=0.69 l=15 $ matched to XRNR
 XMPM nv nv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, so XMNV keeps its V_DS at ss_cold
 XMPI srep nv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5 $ 0 to 140 uA, net -40 to +90 uA with XMNS
 

@@ -104,11 +104,11 @@ At 0.2 uA of tail the low corner was 8 kHz, under the 10 kHz floor. Raising the 
 
 ## The injection ran out of range at the slow corners
 
-With a pfet_01v8 mirror above the V-to-I device, the mirror's 1.15 V threshold at ss_cold left the V-to-I device in triode, and the loop stopped correcting above 25 uA (27 mV left at 50 uA). With the mirror in lvt the hot corners still failed (4 to 6.5 mV at 50 uA), because the integrator node climbed to within 0.15 V of the pair's tail and the pair's drain conductance rose eightfold. The V-to-I device was widened and its degeneration cut from 12 to 9 kOhm, which lowers the integrator node, and the pair's n-well was moved from its source to vdd, which raises its threshold by body effect and its tail by about 0.1 V. The loop now covers -40 to +90 uA at every corner with at most 1.5 mV left.
+With a pfet_01v8 mirror above the V-to-I device, the mirror's 1.15 V threshold at ss_cold left the V-to-I device in triode, and the loop stopped correcting above 25 uA (27 mV left at 50 uA). With the mirror in lvt the hot corners still failed (4 to 6.5 mV at 50 uA), because the integrator node climbed to within 0.15 V of the pair's tail and the pair's drain conductance rose eightfold. The V-to-I device was widened and its degeneration cut from 12 to 9 kOhm, which lowers the integrator node, and the pair's n-well was moved from its source to vdd, which raises its threshold by body effect and its tail by about 0.1 V. The loop then covered -40 to +90 uA at every corner, but the +90 uA end read 1.84 mV at ff_rhigh_hot_lv in the loop bench, close to the 2 mV row. A further cut to 7.5 kOhm, with the sense tail lowered from 0.41 to 0.35 uA to keep the corner, leaves 1.14 mV there (schematic scratch run).
 
 ## The sense current shifted the gain in the DC-coupled mode
 
-In the DC-coupled mode the integrator node is held on the injection reference through a switch. The first switch had about 15 kOhm, and the sense amplifier's output current, which follows the output, moved the injection by 0.4 uA between the trim's two readings, so the trimmed transimpedance read 0.11 dB low. Turning the sense amplifier off in that mode left its cascode bias floating, and the trim's operating point at ss stopped on a singular matrix. The amplifier now stays on, a wide switch holds the node (0.01 dB), and the pair's gates are joined in that mode, so the open-loop amplifier stays linear. A 20 um long cascode-bias diode still gave a singular matrix during gmin stepping at ss, which its 8 um length does not.
+In the DC-coupled mode the integrator node is held on the injection reference through a switch. The first switch had about 15 kOhm, and the sense amplifier's output current, which follows the output, moved the injection by 0.4 uA between the trim's two readings, so the transimpedance at code 8 read 0.11 dB low. Turning the sense amplifier off in that mode left its cascode bias floating, and the trim's operating point at ss stopped on a singular matrix. The amplifier now stays on, a wide switch holds the node (0.01 dB), and the pair's gates are joined in that mode, so the open-loop amplifier stays linear. A 20 um long cascode-bias diode still gave a singular matrix during gmin stepping at ss, which its 8 um length does not.
 
 ## The swapped-sense fault first crashed the bench
 

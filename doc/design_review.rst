@@ -126,7 +126,7 @@ The front end with frontend and postamp drawn and the model in place was read as
      - outp - outn follows the average photocurrent (about 50 mV at 50 uA at every corner) and mismatch adds up to 32 mV at 3 sigma, against a signal of plus and minus 10 mV, so a zero-threshold decision sees only ones above about 10 uA.
      - high
      - The offset-cancellation loop, a new leaf dcoc: an lvt pfet sense pair behind 47 kOhm resistors, a cascoded load mirror, an 8 pF integrator with a 62 kOhm zero resistor, and a degenerated V-to-I device mirrored five times into srep, against a fixed sink of 50 uA matched to the injection's reference. A new pin dcoc_en selects the receiver mode (1) or the DC-coupled mode (0), in which the integrator is held on the reference and the net injection is zero. doc/failures.md keeps the six designs that failed on the way.
-     - dcoc bench, own rows in CI: residual offset at 0, 25 and 50 uA at most 0.66 mV at every corner (ff_rhigh_hot_lv, 50 uA; limit 2 mV), 2.16 mV at 3 sigma over 10 mismatch samples at tt (limit 3 mV), low corner 13.1 to 36.4 kHz (limit 10 to 50 kHz), sense load 2.88 fF at most (limit 5 fF). The eye about zero (eye bench) is at least 17.81 mV at every corner and 17.44 mV over mismatch, and 17.68 mV with runs of 72 identical digits (cid bench), against 12 mV. The planted fault dcoc_sense_swap (sense inputs swapped) is caught by dcoc_offset.
+     - dcoc bench, own rows in CI: residual offset at 0, 25 and 50 uA at most 0.53 mV at every corner (ss_hot, 50 uA; limit 2 mV), a 3 sigma of 1.80 mV over 10 mismatch samples at tt (limit 3 mV), at most 1.14 mV at -40 and +90 uA of input current (limit 2 mV), low corner 12.6 to 35.4 kHz (limit 10 to 50 kHz), sense load 2.88 fF at most (limit 5 fF). The eye about zero (eye bench) is at least 17.91 mV at every corner and 17.51 mV over mismatch, and 17.77 mV with runs of 72 identical digits (cid bench), against 12 mV. The planted fault dcoc_sense_swap (sense inputs swapped) is caught by dcoc_offset.
    * - 18
      - The output common mode runs from 0.506 V (ss_cold) to 1.005 V (ff_cold), and the datasheet gave tt and ss_cold only.
      - medium
@@ -136,12 +136,12 @@ The front end with frontend and postamp drawn and the model in place was read as
      - The fixture returned the photodiode's capacitance to ideal ground. On a moving rail the output moves 0.061 V/V at 100 MHz and 0.58 V/V at 1 GHz, and the datasheet did not say where the cathode goes.
      - medium
      - The cathode goes to vdd, and the fixture puts it there, with the photocurrent drawn from vdd. A filtered photodiode-bias pin was not added.
-     - supply bench in the receiver mode with the cathode on vdd, 0 / 50 uA: at tt -39.9 / -39.5 dB at 1 MHz, -47.1 / -47.3 dB at 100 MHz, -13.8 / -13.7 dB at 1 GHz; at ss_hot -44.9 / -44.6, -41.4 / -41.5, -10.4 / -10.3 dB (`signoff sim signoff/piarxtia.toml supply --corner ss_hot`). Own row supply_eye 19.38 mV at tt.
+     - supply bench in the receiver mode with the cathode on vdd, 0 / 50 uA: at tt -39.7 / -39.2 dB at 1 MHz, -47.0 / -47.3 dB at 100 MHz, -13.8 / -13.7 dB at 1 GHz; at ss_hot -44.9 / -44.6, -41.4 / -41.5, -10.4 / -10.3 dB (`signoff sim signoff/piarxtia.toml supply --corner ss_hot`). Own row supply_eye 19.38 mV at tt.
    * - 20
      - No bench ran power-up. After vdd and ibias ramp from 0 in 1 us, the front end alone came within 1 mV after 28.2 us at ss_cold, set by the 1 MOhm and 4 pF on vg.
      - medium
      - A settle bench with three transients: the average stepping from 0 to 50 uA, dcoc_en rising at 50 uA, and vdd, ibias, the trim pins and dcoc_en ramping from 0 in 1 us at 50 uA. No precharge of vg was needed.
-     - Own row settle (at most 100 us) at every corner in CI: power-up is the slowest, 61.0 us at ss_hot and 31.9 us at ff_cold. The step and the rising mode pin take 12.9 to 32.0 us.
+     - Own row settle (at most 100 us) at every corner in CI: power-up is the slowest, 63.9 us at ss_hot and 33.8 us at ff_cold. The step and the rising mode pin take 13.1 to 32.7 us.
    * - 21
      - The model read the trim pins at half the supply, while the transistors need a 1 within about 0.3 V of vdd.
      - low
@@ -206,7 +206,7 @@ The third version of the plan, which adds the offset loop and the limiting ampli
      - In the receiver mode the eye and rxd benches would start the loop on the wrong level, because the PRBS source started at iavg - 10 uA and the operating point centred the loop there.
      - medium
      - The pattern generator (piarxtia/eye.py) holds the photocurrent at its average for the operating point and a 4-bit lead-in, and the eye, supply and cid benches read their windows after it. The loop's own transients are in the settle bench.
-     - eye bench, own row eye_zero: 18.79 mV at tt and 50 uA with the loop closed, 17.81 mV worst (ss_rlow_hot_lv, 50 uA).
+     - eye bench, own row eye_zero: 18.89 mV at tt and 50 uA with the loop closed, 17.91 mV worst (ss_rlow_hot_lv, 50 uA).
    * - 31
      - A single-ended CMOS output couples back into in as positive feedback, 0.69 mV at the output per edge through 0.1 fF.
      - medium

@@ -100,7 +100,7 @@ With a plain nfet mirror of 15 um length under the sense pair, the mirror's outp
 
 ## The mirror's pole peaked the high-pass
 
-At 0.2 uA of tail the low corner was 8 kHz, under the 10 kHz floor. Raising the tail to 0.6 uA moved it to 20 kHz but the transimpedance then peaked 1.1 dB near 100 kHz. A loop-gain run showed 37 degrees of lag at 100 kHz past the integrator's 90: half from the reference filter's 320 kHz pole, half from the big load mirror's pole and the sense resistors. A 62 kOhm resistor in series with the 8 pF integrator puts a zero on the reference filter's pole, the sense resistors went from 95 to 47 kOhm and the mirror from 300 to 150 um2 a side. Peaking is now 0.3 to 0.66 dB over the corners.
+At 0.2 uA of tail the low corner was 8 kHz, under the 10 kHz floor. Raising the tail to 0.6 uA moved it to 20 kHz but the transimpedance then peaked 1.1 dB near 100 kHz. A loop-gain run showed 37 degrees of lag at 100 kHz past the integrator's 90: half from the reference filter's 320 kHz pole, half from the big load mirror's pole and the sense resistors. A 62 kOhm resistor in series with the 8 pF integrator puts a zero on the reference filter's pole, the sense resistors went from 95 to 47 kOhm and the mirror from 300 to 150 um2 a side. Peaking was then 0.3 to 0.66 dB over the corners (schematic scratch runs, measured against the response at 10 MHz).
 
 ## The injection ran out of range at the slow corners
 

@@ -136,7 +136,7 @@ The front end with frontend and postamp drawn and the model in place was read as
      - The fixture returned the photodiode's capacitance to ideal ground. On a moving rail the output moves 0.061 V/V at 100 MHz and 0.58 V/V at 1 GHz, and the datasheet did not say where the cathode goes.
      - medium
      - The cathode goes to vdd, and the fixture puts it there, with the photocurrent drawn from vdd. A filtered photodiode-bias pin was not added.
-     - supply bench in the receiver mode with the cathode on vdd, 0 / 50 uA: at tt -39.7 / -39.2 dB at 1 MHz, -47.0 / -47.3 dB at 100 MHz, -13.8 / -13.7 dB at 1 GHz; at ss_hot -44.9 / -44.6, -41.4 / -41.5, -10.4 / -10.3 dB (`signoff sim signoff/piarxtia.toml supply --corner ss_hot`). Own row supply_eye 19.38 mV at tt.
+     - supply bench in the receiver mode with the cathode on vdd, 0 / 50 uA: at tt -39.7 / -39.2 dB at 1 MHz, -47.0 / -47.3 dB at 100 MHz, -13.8 / -13.7 dB at 1 GHz; at ss_hot -44.7 / -44.4, -41.7 / -41.8, -10.4 / -10.3 dB. Own row supply_eye, now at tt and ss_hot: 19.38 mV at tt, 19.59 mV at ss_hot.
    * - 20
      - No bench ran power-up. After vdd and ibias ramp from 0 in 1 us, the front end alone came within 1 mV after 28.2 us at ss_cold, set by the 1 MOhm and 4 pF on vg.
      - medium

@@ -41,7 +41,7 @@ The corners are the locked ones, tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_co
 | The same at codes 13 to 15 (own row) | at least 0.1 V | 0.136 V | ss_rlow_hot_lv | receiver | extracted | met |
 | Bias devices from saturation (own row) | at least 0.03 V | 0.059 V | ff_rhigh_hot_lv | receiver | extracted | met |
 | vdd - v(ibias) (own row) | at least 0.3 V | 0.88 V | ss_cold | receiver | extracted | met |
-| Eye with a 10 mV vdd step (own row) | at least 12 mV | 19.38 mV | tt, 50 uA | receiver | extracted | met |
+| Eye with a 10 mV vdd step, tt and ss_hot (own row) | at least 12 mV | 19.38 mV | tt, 50 uA | receiver | extracted | met |
 | Eye about zero differential (own row) | at least 12 mV | 17.91 mV | ss_rlow_hot_lv, 50 uA | receiver | extracted | met |
 | Eye about zero, 10 mismatch samples (own row) | at least 12 mV | 17.51 mV | tt, 0 uA | receiver | extracted | met |
 | Eye about zero with runs of 72 identical digits (own row) | at least 12 mV | 17.77 mV | ss_rlow_hot_lv, 50 uA | receiver | extracted | met |

@@ -76,7 +76,7 @@ The first cut was then read as netlists and benches and run at crossings of the 
      - Bandwidth at ss, 125 C, 1.62 V with low resistors, where the trim picks code 13: 753 MHz on the schematic and 672 MHz with drawn loads. At ff_cold the drawn loads took 947 MHz to 809 MHz.
      - high
      - A 0.5 pF cap_mim_m3_1 across the degeneration resistor puts a zero near the vcg pole, together with the smaller switches of finding 11. With drawn loads the crossing gave 1174 MHz on the schematic before the layout was drawn.
-     - The crossing is a corner of signoff/piarxtia.toml (ss_rlow_hot_lv), so the bw and peaking rows hold there in CI on the extracted core: 1178 MHz. ff_cold: 1516 MHz, no peaking. Worst over the ten crossings in doc/crossings.md: 1179 MHz, and 0.77 dB of peaking at ss_cold_hv.
+     - The crossing is a corner of signoff/piarxtia.toml (ss_rlow_hot_lv), so the bw and peaking rows hold there in CI on the extracted core: 1178 MHz when the core was first drawn, 1123 MHz now with the offset loop on the outputs and the repaired layout. ff_cold: 1516 MHz then, 1409 MHz now, no peaking. Worst over the ten crossings in doc/crossings.md (a run before the loop): 1179 MHz, and 0.77 dB of peaking at ss_cold_hv.
    * - 11
      - Every open trim branch hangs its switch's drain on vcg behind its resistor. The switches were sized for 2 % of their branch, and at code 13 the open branches added about 60 fF.
      - medium
@@ -101,12 +101,12 @@ The first cut was then read as netlists and benches and run at crossings of the 
      - \|Zin\| reached 164 Ohm at ff, 125 C, 1.62 V with high resistors.
      - medium
      - The load term grew there: the CG device had gm r_o of 9 at 0.55 V of V_DS, so g_ds R_D (0.79) almost doubled 1/(gm + gmb). The CG device and its gate-stack copy are now 0.25 um long.
-     - The crossing is a corner of signoff/piarxtia.toml (ff_rhigh_hot_lv), so the zin row holds there in CI on the extracted core: 114.7 Ohm, 43 % under 200 Ohm.
+     - The crossing is a corner of signoff/piarxtia.toml (ff_rhigh_hot_lv), so the zin row holds there in CI on the extracted core: 114.7 Ohm when the core was first drawn, 114.8 Ohm now, 43 % under 200 Ohm.
    * - 16
      - The untrimmed output offset was 58 mV at 3 sigma at tt, about 58 uA at the input.
      - low
      - The trim bench prints the offset referred to the input and logs its largest contributors, each device's output step for 1 mV of threshold or 0.1 % of resistance times the kit's sigma for that instance. Input and replica devices and loads are drawn in common centroid.
-     - offset_mismatch at tt on the extracted core: 3 sigma of 31.6 mV over 10 samples, about 31 uA at the input. The contributor log gives 10.3 uA for one sigma, led by the followers (28 % each, overstated because the schematic buffer draws one value for all eight fingers of each), then the fixed legs of the loads and the post-amplifier pair, and 7.2 uA when each finger draws its own value.
+     - offset_mismatch at tt on the extracted core: 3 sigma of 31.6 mV over 10 samples when the core was first drawn, 35.8 mV now in the DC-coupled mode with the loop held, about 36 uA at the input. In the receiver mode the loop removes it (finding 17). The contributor log gives 10.4 uA for one sigma, led by the followers (28 % each, overstated because the schematic buffer draws one value for all eight fingers of each), then the fixed legs of the loads and the post-amplifier pair, and 7.2 uA when each finger draws its own value.
 
 Review of the drawn core and the model
 --------------------------------------

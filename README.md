@@ -69,7 +69,7 @@ The planted layout fault (a replica finger joined to the input) is caught by LVS
 
 You need ngspice 45, Magic, netgen, KLayout and OpenVAF, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pip, GNU make and `signoff`. `signoff` is the project's sign-off command. It is a tool that the project needs and does not contain, in the way it needs ngspice. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the whole circuit at typical, which draws the layout, compiles the model, and runs every bench once at tt without mismatch samples, side by side on the machine's cores (3 min on 8 cores): the trim, the eye and the eye about zero, bandwidth, input impedance, noise in both modes, the operating point, supply rejection, power, the model's agreement, the offset loop, the eye with runs of identical digits, and settling. Each bench's log is in build/typical:
+Run the whole circuit at typical, which draws the layout, compiles the model, and runs every bench once at tt without mismatch samples, side by side on the machine's cores (3 min 5 s on 8 cores, in one run at 282f0fb): the trim, the eye and the eye about zero, bandwidth, input impedance, noise in both modes, the operating point, supply rejection, power, the model's agreement, the offset loop, the eye with runs of identical digits, and settling. Each bench's log is in build/typical:
 
 ```
 make typical

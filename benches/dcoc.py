@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from piarxtia import loop  # noqa: E402
-from run import (BenchError, DECKS, bench_code, control, execute, expect, figure, log,  # noqa: E402
+from run import (DECKS, bench_code, control, execute, expect, figure, log,  # noqa: E402
                  place_deck, set_parameter)
 
 LEVELS = ("vp", "vn", "vsrep", "vvref")
@@ -31,11 +31,8 @@ def sense_load(corner, code):
     """Capacitance and resistance that the sense network puts on outp at 1 GHz."""
     levels = chain_levels(corner, code)
     text = (DECKS / "dcoc_load.sp").read_text()
-    line = " ".join(f"{name}={value:.6g}" for name, value in levels.items())
-    pattern = ".param vp=0.77 vn=0.77 vsrep=0.42 vvref=1.2"
-    if text.count(pattern) != 1:
-        raise BenchError("dcoc_load.sp has no single line of default levels to replace")
-    text = text.replace(pattern, f".param {line}")
+    for name, value in levels.items():
+        text = set_parameter(text, name, f"{value:.6g}")
     deck = place_deck(text, corner.header, corner.netlist, code, corner.iavg)
     values, _ = corner.ngspice(deck, "dcoc_load")
     return expect(values, ["load_ff", "load_kohm"], "dcoc load")

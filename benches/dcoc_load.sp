@@ -1,7 +1,10 @@
 * piarxtia offset loop load on the outputs
 .param code=8
 .param iavg=0
-.param vp=0.77 vn=0.77 vsrep=0.42 vvref=1.2
+.param vp=0.77
+.param vn=0.77
+.param vsrep=0.42
+.param vvref=1.2
 
 * supply through 1 Ohm, and 20 uA into ibias from a pfet mirror on vdd
 VSUP supply 0 {vdd}

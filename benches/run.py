@@ -668,7 +668,10 @@ def show_table(output):
             if len(fields) != len(names) + 1:
                 raise BenchError(f"op: unreadable show line {line!r}")
             for name, value in zip(names, fields[1:]):
-                devices[name][fields[0]] = float(value)
+                try:
+                    devices[name][fields[0]] = float(value)
+                except ValueError:
+                    raise BenchError(f"op: unreadable {fields[0]} {value!r} of {name}") from None
     devices = {name: v for name, v in devices.items()
                if name.startswith(("xfe.", "xpa.", "xbuf.", "xbias.", "xdcoc."))}
     for name, v in devices.items():

@@ -30,28 +30,11 @@ class CurrentError(RuntimeError):
 
 
 def show_currents(text):
-    """{device: drain current in A} from the `show m` blocks of an ngspice log."""
-    currents = {}
-    names = None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "device":
-            names = [re.sub(r"^m\.xdut\.", "", name) for name in fields[1:]]
-            names = [".".join(name.split(".")[:2]) for name in names]
-        elif fields[0] == "id" and names:
-            if len(fields) != len(names) + 1:
-                raise CurrentError(f"unreadable id line {line.strip()!r}")
-            for name, value in zip(names, fields[1:]):
-                try:
-                    currents[name] = float(value)
-                except ValueError:
-                    raise CurrentError(f"unreadable current {value!r} of {name}") from None
-            names = None
-    if not currents:
-        raise CurrentError("the log holds no device table")
-    return currents
+    """{device: drain current in A} from the `show m` blocks of an ngspice log, read as the op bench reads them."""
+    try:
+        return {name: values["id"] for name, values in run.show_table(text).items()}
+    except run.BenchError as error:
+        raise CurrentError(str(error)) from None
 
 
 def deck_code(text):

@@ -425,10 +425,10 @@ def test_reader_refuses_bad_tables(case):
 
 
 def test_generator_reads_every_device_table():
-    found = generator.show_currents((CASES / "currents_show.log").read_text())
+    found = generator.show_currents((CASES / "currents_show.txt").read_text())
     assert found == {"xfe.x1": 3.0e-4, "xfe.x2": 3.5e-4, "xfe.x3": 1.0e-4, "xdcoc.xmns": 5.0e-5, "xdcoc.xmpi": 8.0e-5}
     with pytest.raises(generator.CurrentError):
-        generator.show_currents((CASES / "currents_show_garbled.log").read_text())
+        generator.show_currents((CASES / "currents_show_garbled.txt").read_text())
     with pytest.raises(generator.CurrentError):
         generator.show_currents("r_vin = 0.4\n")
 

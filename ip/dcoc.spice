@@ -63,7 +63,7 @@ XMPM nv nv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58
 XMPI srep nv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5 $ 0 to 140 uA, net -40 to +90 uA with XMNS
 
 * hold switch, the integrator on the reference gate while dcoc_en is low
-XMHN y enb idc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the sense current that it carries in the DC-coupled mode moves the gain by 0.01 dB
+XMHN y enb idc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the sense current that it carries in the DC-coupled mode moves the gain by at most 0.01 dB
 XMHP y dcoc_en idc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, since y sits near 0.6 V
 
 * wire loads, estimated, drop when drawn

@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := trim eye bw zin noise op supply power model dcoc cid settle
 JOBS ?= $(shell nproc)
+# Drawn leaves, one script each in layout/
+LEAVES := frontend postamp
 
 .PHONY: setup typical test unit signoff pending gmid sizing plots corners clean
 
@@ -92,11 +94,12 @@ build/model/piarxtia.osdi: model/piarxtia.va
 	openvaf model/piarxtia.va -o $@
 
 layout: setup
-	$(PYTHON) layout/core.py
+	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py || exit 1; done
 
 layout-plots: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/frontend.gds doc/plots/frontend_layout.png
-	$(PYTHON_EXE) layout/plot.py build/gds/postamp.gds doc/plots/postamp_layout.png
+	@for leaf in $(LEAVES); do \
+		$(PYTHON_EXE) layout/plot.py build/gds/$$leaf.gds doc/plots/$${leaf}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build .pytest_cache

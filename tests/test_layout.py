@@ -15,7 +15,7 @@ GDS = ROOT / "build" / "gds"
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "tools"))
 
-import core  # noqa: E402
+import geometry  # noqa: E402
 import currents as generator  # noqa: E402
 
 # Average current limits at Tj = 90 C from the kit's sky130_fd_sc_hd__nom.tlef (mA a cut, mA/um).
@@ -118,9 +118,9 @@ class Layout:
             raise ValueError(f"{path} holds {len(cells)} top cells")
         cell = cells[0]
         self.name = cell.name
-        numbers = {value: key for key, value in core.LAYERS.items()}
-        self.boxes = {name: [] for name in core.LAYERS}
-        raw = {name: [] for name in core.LAYERS}
+        numbers = {value: key for key, value in geometry.LAYERS.items()}
+        self.boxes = {name: [] for name in geometry.LAYERS}
+        raw = {name: [] for name in geometry.LAYERS}
         for polygon in cell.polygons:
             layer = numbers.get((polygon.layer, polygon.datatype))
             if layer:
@@ -253,7 +253,7 @@ def load(name):
 def resistor_currents(cell, worst):
     """{(w, l): current of one unit in mA} for the resistors of a drawn cell, from its schematic."""
     currents = {}
-    for name, device in core.read_devices(ROOT / "ip" / f"{cell}.spice", cell).items():
+    for name, device in geometry.read_devices(ROOT / "ip" / f"{cell}.spice", cell).items():
         if device["model"] != "res_high_po":
             continue
         name, units = name.upper(), device.get("m", 1)
@@ -494,11 +494,11 @@ def test_head_check_catches_a_single_via(tmp_path):
     def draw(side):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = library.new_cell("lone")
-        for sign, head in zip((-1, 1), core.res_high_po(cell, 0, 10, 1.41, 8.86)):
+        for sign, head in zip((-1, 1), geometry.res_high_po(cell, 0, 10, 1.41, 8.86)):
             hy = (head[1] + head[3]) / 2
-            core.via_stack(cell, -side / 2, hy - side / 2, side / 2, hy + side / 2, "met1", "met3")
-            core.rect(cell, "met3", -0.3, hy, 0.3, hy + sign * 4)
-            core.via_stack(cell, -0.6, hy + sign * 4 - 0.5, 0.6, hy + sign * 4 + 0.5, "met2", "met3")
+            geometry.via_stack(cell, -side / 2, hy - side / 2, side / 2, hy + side / 2, "met1", "met3")
+            geometry.rect(cell, "met3", -0.3, hy, 0.3, hy + sign * 4)
+            geometry.via_stack(cell, -0.6, hy + sign * 4 - 0.5, 0.6, hy + sign * 4 + 0.5, "met2", "met3")
         path = tmp_path / f"lone{side}.gds"
         library.write_gds(str(path))
         return Layout(path)

@@ -6,12 +6,12 @@
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
-* photodiode: iavg for 4 ns, then PRBS7 with a run of 72 ones and one of 72 zeros, 20 uA pp about iavg
+* photodiode: iavg for 4 ns, then 24 warm-up bits and PRBS7 with a run of 72 ones and one of 72 zeros, 20 uA pp about iavg
 .include $ROOT/benches/cid.spice
 
 .control
 set num_threads=1
-tran 2p 422n 0 10p
+tran 2p 319n 0 10p
 wrdata cid.txt v(outp) v(outn)
 echo "r_done = 1"
 .endc

@@ -6,12 +6,12 @@
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
-* photodiode: iavg for 4 ns, then two PRBS7 patterns at 1 Gb/s, 20 uA pp about iavg
+* photodiode: iavg for 4 ns, then 24 warm-up bits and a PRBS7 period at 1 Gb/s, 20 uA pp about iavg
 .include $ROOT/benches/prbs7.spice
 
 .control
 set num_threads=1
-tran 2p 258n 0 10p
+tran 2p 155n 0 10p
 wrdata eye.txt v(outp) v(outn)
 echo "r_done = 1"
 .endc

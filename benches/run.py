@@ -469,7 +469,7 @@ def read_eye(corner, waveform, pattern):
 def bench_eye(corner):
     code = bench_code(corner)
     log(f"1 Gb/s PRBS7, 20 uA pp about {corner.iavg * 1e6:g} uA after {eye.LEAD_IN_BITS} bits at the average, "
-        "eye read on the second pattern")
+        f"eye read on a whole period after {eye.WARMUP_BITS} warm-up bits")
     values, _ = corner.run_deck(DECKS / "eye.sp", code, "eye")
     expect(values, ["done"], "eye")
     opening, about_zero = read_eye(corner, "eye.txt", eye.eye_pattern())
@@ -704,7 +704,7 @@ def bench_op(corner):
 
 def bench_supply(corner):
     code = bench_code(corner)
-    log("differential output per volt of supply, 1 MHz to 1 GHz, and the eye with a 10 mV step on vdd at 154 ns")
+    log("differential output per volt of supply, 1 MHz to 1 GHz, and the eye with a 10 mV step on vdd at 51 ns")
     values, _ = corner.run_deck(DECKS / "supply.sp", code, "supply")
     for name, value in zip(SUPPLY_FIGURES, expect(values, SUPPLY_FIGURES, "supply")):
         figure(f"{name}_db", value)

@@ -6,7 +6,7 @@
 .include $ROOT/ip/piarxtia.spice
 .include $ROOT/benches/fixture.spice
 
-* photodiode: iavg in the AC run, and in the eye iavg for 4 ns followed by two PRBS7 patterns at 1 Gb/s, 20 uA pp about iavg
+* photodiode: iavg in the AC run, and in the eye iavg for 4 ns followed by 24 warm-up bits and a PRBS7 period at 1 Gb/s, 20 uA pp about iavg
 .include $ROOT/benches/prbs7.spice
 
 .control
@@ -25,18 +25,18 @@ echo "r_supply_1meg = $&supply_1meg"
 echo "r_supply_100meg = $&supply_100meg"
 echo "r_supply_1g = $&supply_1g"
 
-* eye with a 10 mV step on the supply at 154 ns, in the second pattern
+* eye with a 10 mV step on the supply at 51 ns, 23 bits into the period that is read
 * Build the PWL as a vector, because $& would round the supply to 6 digits.
 let vdd0 = @vsup[dc]
 let steps = vector(6)
 let steps[0] = 0
 let steps[1] = vdd0
-let steps[2] = 1.54e-07
+let steps[2] = 5.1e-08
 let steps[3] = vdd0
-let steps[4] = 1.5408e-07
+let steps[4] = 5.108e-08
 let steps[5] = vdd0 + 0.01
 alter @vsup[pwl] = steps
-tran 2p 258n 0 10p
+tran 2p 155n 0 10p
 wrdata supply_eye.txt v(outp) v(outn)
 echo "r_done = 1"
 .endc

@@ -10,10 +10,14 @@ import numpy as np
 
 PRBS7_PERIOD = 127
 
-# Bench stimulus: two patterns at 1 Gb/s with 80 ps edges
+# Bench stimulus at 1 Gb/s with 80 ps edges
 BIT_PERIOD = 1e-9
 EDGE = 80e-12
-PATTERNS = 2
+
+# Bits of the pattern that run before the window is read. They are the bits that precede the window in
+# an endless PRBS7, and they outlast the chain's memory (a few bits) several times, so the eye reads as
+# it did after a whole period.
+WARMUP_BITS = 24
 
 # Hold the photocurrent at its average for the operating point and these bits, so that the offset loop starts
 # centred on it. With its corner near 20 kHz the loop moves under a tenth of the way in a whole eye run.
@@ -148,20 +152,30 @@ def pwl_points(bits, bit_period, edge, low, high, start=0.0, held=None):
 
 
 def pattern_bits():
-    """The PRBS7 bits of the eye bench, two periods."""
-    return prbs7(PATTERNS * PRBS7_PERIOD)
+    """The PRBS7 bits of the eye bench, the end of one period and the whole next."""
+    return prbs7(2 * PRBS7_PERIOD)[PRBS7_PERIOD - WARMUP_BITS:]
+
+
+def pattern_times(count):
+    """Launch of the first bit, opening of the window and end of a pattern of count bits after the warm-up.
+
+    Each is rounded to the picosecond, so that the window's end equals the transient's stop time as ngspice reads it.
+    """
+    def at(bits):
+        return round(bits * BIT_PERIOD * 1e12) / 1e12
+
+    return at(LEAD_IN_BITS), at(LEAD_IN_BITS + WARMUP_BITS), at(LEAD_IN_BITS + count)
 
 
 def eye_pattern():
-    """The eye bench: two PRBS7 periods after the lead-in, read on the second."""
+    """The eye bench: a warm-up and a PRBS7 period after the lead-in, read on the period."""
     bits = pattern_bits()
-    start = LEAD_IN_BITS * BIT_PERIOD
-    stop = start + bits.size * BIT_PERIOD
-    return Pattern("prbs7", "PRBS7 photocurrent", bits, start, (start + PRBS7_PERIOD * BIT_PERIOD, stop), stop)
+    start, window, stop = pattern_times(bits.size)
+    return Pattern("prbs7", "PRBS7 photocurrent", bits, start, (window, stop), stop)
 
 
 def cid_pattern():
-    """The cid bench: a PRBS7 period, a run of ones, a period, a run of zeros and a few bits, read from the ones on."""
+    """The cid bench: a warm-up, a run of ones, a PRBS7 period, a run of zeros and a few bits, read from the ones on."""
     period = prbs7(PRBS7_PERIOD)
     ones = np.ones(CID_RUN_BITS, dtype=int)
     zeros = np.zeros(CID_RUN_BITS, dtype=int)
@@ -169,12 +183,11 @@ def cid_pattern():
     # Rotate the periods so that each run meets the other digit on both sides and is exactly CID_RUN_BITS long.
     # The period opens with six zeros and closes with seven ones.
     first_one = int(np.argmax(period))
-    bits = np.concatenate([np.roll(period, -1), ones, period, zeros,
+    bits = np.concatenate([np.roll(period, -1)[-WARMUP_BITS:], ones, period, zeros,
                            np.roll(period, -first_one)[:CID_TAIL_BITS]])
-    start = LEAD_IN_BITS * BIT_PERIOD
-    stop = start + bits.size * BIT_PERIOD
+    start, window, stop = pattern_times(bits.size)
     title = f"PRBS7 photocurrent with runs of {CID_RUN_BITS} identical digits"
-    return Pattern("cid", title, bits, start, (start + PRBS7_PERIOD * BIT_PERIOD, stop), stop)
+    return Pattern("cid", title, bits, start, (window, stop), stop)
 
 
 PATTERNS_BY_NAME = {"prbs7": eye_pattern, "cid": cid_pattern}

@@ -457,36 +457,44 @@ def test_bad_sweep_raises(bits, phases, max_delay_bits, opening):
 
 def test_eye_pattern():
     pattern = eye.eye_pattern()
+    warmup = eye.WARMUP_BITS
     print(f"{pattern.bits.size} bits from {pattern.start * 1e9:g} ns, read {pattern.window} s")
-    assert np.array_equal(pattern.bits, prbs7(254))
+    assert np.array_equal(pattern.bits, prbs7(254)[127 - warmup:])
+    assert 8 <= warmup < 127
     assert pattern.start == pytest.approx(eye.LEAD_IN_BITS * BIT, abs=1e-18)
     assert eye.LEAD_IN_BITS >= 2
-    assert pattern.window[0] == pytest.approx(pattern.start + 127 * BIT, abs=1e-18)
-    assert pattern.window[1] == pytest.approx(pattern.start + 254 * BIT, abs=1e-18)
+    assert pattern.window[0] == pytest.approx(pattern.start + warmup * BIT, abs=1e-18)
+    assert pattern.window[1] == pytest.approx(pattern.start + (warmup + 127) * BIT, abs=1e-18)
     assert pattern.stop == pattern.window[1]
+
+    # The window holds a whole period, after the bits that precede it in an endless PRBS7
+    assert np.array_equal(pattern.bits[warmup:], prbs7(127))
+    assert np.array_equal(pattern.bits[:warmup], prbs7(127)[-warmup:])
 
 
 def test_cid_pattern():
     pattern = eye.cid_pattern()
+    warmup = eye.WARMUP_BITS
     bits = pattern.bits
     text = "".join(map(str, bits))
     ones = [len(run) for run in text.replace("0", " ").split()]
     zeros = [len(run) for run in text.replace("1", " ").split()]
     print(f"{bits.size} bits, longest runs {max(ones)} ones and {max(zeros)} zeros")
-    assert bits.size == 127 + 72 + 127 + 72 + 20
+    assert bits.size == warmup + 72 + 127 + 72 + 20
     assert ones.count(72) == 1 and zeros.count(72) == 1
     assert sorted(ones)[-2] <= 7 and sorted(zeros)[-2] <= 6
 
     # The ones come first, and the window opens where they do
-    assert text.index("1" * 72) == 127 and text.index("0" * 72) == 127 + 72 + 127
-    assert pattern.window[0] == pytest.approx(pattern.start + 127 * BIT, abs=1e-18)
+    assert text.index("1" * 72) == warmup and text.index("0" * 72) == warmup + 72 + 127
+    assert pattern.window[0] == pytest.approx(pattern.start + warmup * BIT, abs=1e-18)
     assert pattern.window[1] == pytest.approx(pattern.start + bits.size * BIT, abs=1e-18)
     assert pattern.stop == pattern.window[1]
 
-    # Each stretch between the runs is a whole PRBS7 period
+    # The warm-up and the stretch between the runs are parts of an endless PRBS7
     period = "".join(map(str, prbs7(127)))
-    for stretch in (text[:127], text[199:326]):
+    for stretch in (text[:warmup], text[warmup + 72:warmup + 72 + 127]):
         assert stretch in period + period
+    assert len(text[warmup + 72:warmup + 72 + 127]) == 127
 
 
 def test_pattern_levels_hold_the_average():

@@ -16,7 +16,7 @@ import runs  # noqa: E402
 
 CONFIG = Path("signoff/crossings/crossings.toml")
 SIGNOFF_CONFIG = Path("signoff/piarxtia.toml")
-BENCHES = ("op", "trim", "bw", "zin")
+BENCHES = ("op", "trim", "bw", "zin", "dcoc", "settle")
 FOLDER = Path("build/crossings/runs")
 DOC = Path("doc/crossings.md")
 # A run at some of the crossings, to check the tool, writes here instead
@@ -185,8 +185,8 @@ def write_doc(crossings, results, codes, saturation, rows, doc=DOC):
         "Do not edit it.",
         "",
         "The sign-off corners pair slow devices with high resistors and fast devices with low ones. Here the "
-        f"op, trim, bw and zin benches run once at each of the {len(names)} crossings below, with "
-        f"`signoff sim {CONFIG} BENCH --corner NAME`. Every bench trims the part at 27 C and 1.8 V at the "
+        f"{', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches run once at each of the {len(names)} crossings "
+        f"below, with `signoff sim {CONFIG} BENCH --corner NAME`. Every bench trims the part at 27 C and 1.8 V at the "
         "crossing's process and resistor corner, and then measures at the crossing. signoff describes the "
         f"netlists as \"{simulated}\", and a drawn cell that it does not name there is simulated from its "
         "extracted netlist. You can add --schematic to the tool's arguments to simulate the schematics instead.",

@@ -52,9 +52,4 @@ XMPD1 npd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 
 XMPD2 idc vcp npd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 m=4 $ cascode
 XMND1 nnd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA out of the loop's sense-amplifier reference, an eighth of XMR1
 XMND2 ibt vcn nnd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode, at XMR2's current density
-
-* wire loads, estimated, drop when drawn
-CWVGX vgx vss 5f
-CWTX tx vss 5f
-CWFX fx vss 5f
 .ends bias

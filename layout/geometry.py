@@ -322,22 +322,28 @@ def res_implants(cell, x0, x1, y0, body_h, w):
     rect(cell, "npc", x0 - max(hw + 0.095, 0.27), y0 + 0.105, x1 + max(hw + 0.095, 0.27), y0 + body_h + 4.455)
 
 
-def folded_lengths(l, segments):
-    """Body lengths of the segments of a folded resistor, on the grid and adding up to l."""
+def folded_lengths(l, segments, step=GRID):
+    """Body lengths of the segments of a folded resistor, in steps of step and adding up to l.
+
+    A step of twice the grid keeps every segment's half length, and so its heads, on the grid.
+    """
     if segments < 1:
         raise ValueError("a folded resistor needs a segment")
-    part = snap(l / segments)
-    return [part] * (segments - 1) + [snap(snap(l) - part * (segments - 1))]
+    if abs(step - GRID) < 1e-9:
+        part = snap(l / segments)
+        return [part] * (segments - 1) + [snap(snap(l) - part * (segments - 1))]
+    part = round(round(l / segments / step) * step, 3)
+    return [part] * (segments - 1) + [round(round((l - part * (segments - 1)) / step) * step, 3)]
 
 
-def res_folded(cell, x, y, w, l, segments, gap=0.6):
+def res_folded(cell, x, y, w, l, segments, gap=0.6, step=GRID):
     """res_high_po of body length l as vertical segments in series, centred on (x, y).
 
     Neighbouring heads are joined in met1 at alternate ends, so LVS merges the segments into one
     device of length l. Returns the met1 boxes of the two free heads, the first segment's lower one first.
     """
     pitch = snap(w + gap)
-    lengths = folded_lengths(l, segments)
+    lengths = folded_lengths(l, segments, step)
     longest = max(lengths)
     xs = [snap(x + (k - (segments - 1) / 2) * pitch) for k in range(segments)]
     heads = []

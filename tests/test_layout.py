@@ -17,10 +17,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import geometry  # noqa: E402
 import currents as generator  # noqa: E402
+import bias as bias_script  # noqa: E402
 
 # Average current limits at Tj = 90 C from the kit's sky130_fd_sc_hd__nom.tlef (mA a cut, mA/um).
 # A path may use half of them, since they fall at 125 C.
-CUT_LIMIT = {"mcon": 0.36, "via": 0.29, "via2": 0.48}
+CUT_LIMIT = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
 WIDTH_LIMIT = {"met1": 2.8, "met2": 2.8, "met3": 6.8}
 SHARE = 0.5
 TAP_DISTANCE = 10.0
@@ -34,6 +35,11 @@ HEADER = ("command", "corners", "codes", "commit")
 PATHS = ["fe_cg_in", "fe_cg_rep", "fe_fix_in", "fe_fix_rep", "fe_sink_in", "fe_sink_rep", "fe_vdd", "fe_vss",
          "pa_pair1", "pa_pair2", "pa_tail1", "pa_tail2", "pa_vdd", "pa_vss"]
 PATHS += [f"fe_branch{bit}_{side}" for bit in range(4) for side in ("in", "rep")]
+PATHS += ["bias_vdd", "bias_vss", "bias_ibias", "bias_gate_stack", "bias_tail", "bias_shift", "bias_follower",
+          "bias_loop", "bias_cascode_bias", "bias_sense"]
+# Branches of the bias block, the largest of which every cut array off its supplies must carry
+BIAS_BRANCHES = ["bias_ibias", "bias_gate_stack", "bias_tail", "bias_shift", "bias_follower", "bias_loop",
+                 "bias_cascode_bias", "bias_sense"]
 
 
 def log(message):
@@ -219,6 +225,8 @@ class Layout:
 
     def fingers(self):
         """Every MOS finger as a dict of kind, box, gate net, its two channel nets and whether it ends its diffusion."""
+        if getattr(self, "found_fingers", None) is not None:
+            return self.found_fingers
         found = []
         for diff in self.boxes["diff"]:
             kind = "pfet" if overlaps(self.boxes["nwell"], diff) else "nfet"
@@ -230,6 +238,7 @@ class Layout:
                 channel = [self.net_at("li", (poly[0] - 0.165, middle)), self.net_at("li", (poly[2] + 0.165, middle))]
                 found.append({"kind": kind, "box": box, "gate": self.net_at("poly", centre(box)), "channel": channel,
                               "end": index in (0, len(gates) - 1)})
+        self.found_fingers = found
         return found
 
 
@@ -268,10 +277,25 @@ def resistor_currents(cell, worst):
         elif name == "XRS":
             # The degeneration carries only the signal between s1 and s2
             current = 0.0
+        elif name in ("XRVG", "XRVT", "XRVF"):
+            # The bias block's filters feed gates only
+            current = 0.0
+        elif name == "XRTS":
+            current = worst["bias_shift"]
+        elif name == "XRCN":
+            current = worst["bias_cascode_bias"]
+        elif name.startswith("XRG"):
+            current = worst["bias_gate_stack"]
         else:
             raise ValueError(f"{cell}: no current path for {name}")
-        key = (round(device["w"], 3), round(device["l"], 3))
-        currents[key] = max(currents.get(key, 0.0), current)
+
+        # A folded resistor is drawn as segments of its own lengths
+        lengths = [device["l"]]
+        if cell == "bias" and name in bias_script.FOLDS:
+            lengths = geometry.folded_lengths(device["l"], bias_script.FOLDS[name], bias_script.FOLD_STEP)
+        for length in lengths:
+            key = (round(device["w"], 3), round(length, 3))
+            currents[key] = max(currents.get(key, 0.0), current)
     return currents
 
 
@@ -298,6 +322,14 @@ def head_failures(layout, currents):
             if layout.count("mcon", box) < cuts_for("mcon", current):
                 failures.append(f"{where}: {layout.count('mcon', box)} mcon for {current:.3f} mA")
             if layout.net_name(net) == "vss":
+                continue
+
+            # A head joined to the next segment in met1 alone keeps its current in that met1
+            shape = layout.shape_at("met1", centre(box))
+            if shape is not None and not np.any(layout.links["via"][0] == shape[1]):
+                narrow = min(min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in layout.rects_in("met1", shape))
+                if narrow < width_for("met1", current):
+                    failures.append(f"{where}: met1 jumper {narrow:.2f} um wide for {current:.3f} mA")
                 continue
             vias = layout.count("via", box)
             if vias < cuts_for("via", current):
@@ -400,6 +432,11 @@ def postamp():
     return load("postamp")
 
 
+@pytest.fixture(scope="module")
+def bias():
+    return load("bias")
+
+
 # The current table and its reader
 
 def test_table_names_its_run():
@@ -453,7 +490,33 @@ def test_generator_splits_the_branch_currents():
                 "xpa.x3": 8.1e-4, "xpa.x4": 7.8e-4}
     currents.update({f"xfe.s{bit}{side}": 0.0 for bit in range(3) for side in "ir"})
     currents.update({"xfe.s3i": 2.0e-4, "xfe.s3r": 1.5e-4})
+
+    # A bias block with one device a branch, a cascoded pfet copy and a shorted dummy
+    bias = {"xbias.r1": ("nfet", ["nr1", "ibias", "vss", "vss"], 20e-6),
+            "xbias.g": ("nfet", ["vgx", "vgx", "ng", "vss"], 40e-6),
+            "xbias.t1": ("pfet", ["npt", "vbp", "vdd", "vdd"], -60e-6),
+            "xbias.t2": ("pfet", ["tx", "vcp", "npt", "vdd"], -60e-6),
+            "xbias.ts": ("nfet", ["gt", "ibias", "vss", "vss"], 10e-6),
+            "xbias.f2": ("pfet", ["fx", "vcp", "npf", "vdd"], -50e-6),
+            "xbias.f1": ("pfet", ["npf", "vbp", "vdd", "vdd"], -50e-6),
+            "xbias.d2": ("pfet", ["idc", "vcp", "npd", "vdd"], -10e-6),
+            "xbias.d1": ("pfet", ["npd", "vbp", "vdd", "vdd"], -10e-6),
+            "xbias.cn": ("nfet", ["vcn", "vcn", "vss", "vss"], 12e-6),
+            "xbias.nd": ("nfet", ["ibt", "vcn", "nnd", "vss"], 2.5e-6),
+            "xbias.dummy": ("nfet", ["vss", "vss", "vss", "vss"], 0.0)}
+    for name, (kind, nets, current) in bias.items():
+        devices[name] = ("xbias", f"sky130_fd_pr__{kind}_01v8", nets)
+        currents[name] = current
     paths = generator.branch_currents(currents, devices)
+    assert paths["bias_ibias"] == pytest.approx(0.02) and paths["bias_gate_stack"] == pytest.approx(0.04)
+    assert paths["bias_tail"] == pytest.approx(0.06) and paths["bias_shift"] == pytest.approx(0.01)
+    assert paths["bias_follower"] == pytest.approx(0.05) and paths["bias_loop"] == pytest.approx(0.01)
+    assert paths["bias_cascode_bias"] == pytest.approx(0.012) and paths["bias_sense"] == pytest.approx(0.0025)
+    assert paths["bias_vdd"] == pytest.approx(0.132) and paths["bias_vss"] == pytest.approx(0.082)
+    del currents["xbias.d2"]
+    with pytest.raises(generator.CurrentError):
+        generator.branch_currents(currents, devices)
+    currents["xbias.d2"] = -10e-6
     assert paths["fe_cg_in"] == pytest.approx(0.65)
     assert paths["fe_fix_in"] == pytest.approx(0.45)
     assert paths["fe_fix_rep"] == pytest.approx(0.48)
@@ -515,12 +578,12 @@ def test_head_check_catches_a_single_via(tmp_path):
 
 # The drawn cells
 
-@pytest.mark.parametrize("cell", ["frontend", "postamp"])
-def test_resistor_heads_carry_their_current(cell, currents, request):
+@pytest.mark.parametrize("cell, least", [("frontend", 28), ("postamp", 4), ("bias", 20)])
+def test_resistor_heads_carry_their_current(cell, least, currents, request):
     layout = request.getfixturevalue(cell)
     failures, checked = head_failures(layout, resistor_currents(cell, currents))
     log(f"{cell}: {checked} resistor heads checked")
-    assert checked >= (28 if cell == "frontend" else 4)
+    assert checked >= least
     assert not failures, "\n".join(failures)
 
 
@@ -554,6 +617,7 @@ def test_s1_and_s2_carry_the_tail_current(postamp, currents):
     ("frontend", {"vss": "fe_vss", "vdd": "fe_vdd", "in": "fe_cg_in", "srep": "fe_cg_rep",
                   "vcg": "fe_cg_in", "vrep": "fe_cg_rep"}),
     ("postamp", {"vss": "pa_vss", "vdd": "pa_vdd"}),
+    ("bias", {"vss": "bias_vss", "vdd": "bias_vdd"}),
 ])
 def test_supply_and_signal_straps(cell, pins, currents, request):
     layout = request.getfixturevalue(cell)
@@ -572,7 +636,7 @@ def test_postamp_output_tracks(postamp, currents):
         assert long > 5 and short >= width_for("met2", currents[path])
 
 
-@pytest.mark.parametrize("cell", ["frontend", "postamp"])
+@pytest.mark.parametrize("cell", ["frontend", "postamp", "bias"])
 def test_ptaps_near_every_nfet(cell, request):
     layout = request.getfixturevalue(cell)
     diffs = nfet_diffusions(layout)
@@ -628,3 +692,178 @@ def test_capacitor_covers_no_device(postamp):
     assert len(plates) == 1
     for layer in ("diff", "poly", "met1", "met2"):
         assert not overlaps(postamp.boxes[layer], plates[0]), f"the MIM covers {layer}"
+
+
+# The bias block
+
+def cut_groups(layout, cut):
+    """(net, count, box) of every array of one cut layer, an array being the cuts between one lower and one
+    upper shape."""
+    lower, upper = CUTS[cut]
+    below, above = layout.links[cut]
+    groups = {}
+    for index, pair in enumerate(zip(below, above)):
+        if pair[0] >= 0 and pair[1] >= 0:
+            groups.setdefault(pair, []).append(layout.boxes[cut][index])
+    found = []
+    for (low, high), boxes in groups.items():
+        boxes = np.array(boxes)
+        box = (boxes[:, 0].min(), boxes[:, 1].min(), boxes[:, 2].max(), boxes[:, 3].max())
+        found.append((layout.find((lower, int(low))), len(boxes), box))
+    return found
+
+
+def test_bias_cut_arrays_carry_their_current(bias, currents):
+    # Each vdd array from met2 up is where a row's strap or the resistor line meets the spine, and takes the
+    # whole supply current; every array off the supplies carries the largest branch
+    branch = max(currents[name] for name in BIAS_BRANCHES)
+    checked = {}
+    for cut in ("via", "via2", "via3"):
+        for net, count, box in cut_groups(bias, cut):
+            name = bias.net_name(net)
+            if name == "vss" or (name == "vdd" and cut == "via"):
+                continue
+            current = currents["bias_vdd"] if name == "vdd" else branch
+            checked[cut] = checked.get(cut, 0) + 1
+            assert count >= cuts_for(cut, current), \
+                f"{count} {cut} at ({box[0]:.2f}, {box[1]:.2f}) on {name or 'an inner net'} for {current:.3f} mA"
+    log(f"bias: {checked} cut arrays checked, {branch:.3f} mA off the supplies, {currents['bias_vdd']:.3f} mA on vdd")
+    assert checked.get("via2", 0) > 100 and checked.get("via3", 0) > 10
+
+
+def test_bias_vdd_reaches_every_pfet_row(bias, currents):
+    # Every strap under the pfet rows meets the vdd spine with enough via2 for the whole supply current
+    layer, origin = bias.pins["vdd"]
+    spine = bias.shape_at(layer, origin)
+    lower, upper = bias.links["via2"]
+    landings = {}
+    for index in np.flatnonzero(upper == spine[1]):
+        landings[lower[index]] = landings.get(lower[index], 0) + 1
+    straps = [shape for shape in landings
+              if max(x1 - x0 for x0, _, x1, _ in bias.rects_in("met2", ("met2", shape))) > 20]
+    log(f"bias vdd: {len(straps)} straps on the spine, {[landings[shape] for shape in straps]} via2 each")
+    assert len(straps) == bias_script.PFET_ROWS
+    for shape in straps:
+        short = min(min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in bias.rects_in("met2", ("met2", shape))
+                    if x1 - x0 > 20)
+        assert landings[shape] >= cuts_for("via2", currents["bias_vdd"])
+        assert short >= width_for("met2", currents["bias_vdd"])
+
+
+def schematic_size(cell, name):
+    device = geometry.read_devices(ROOT / "ip" / f"{cell}.spice", cell)[name]
+    return device["w"], device["l"], device["model"]
+
+
+def shorted(finger):
+    return finger["gate"] == finger["channel"][0] == finger["channel"][1]
+
+
+def real_fingers(layout, w, l, kind="nfet"):
+    found = []
+    for finger in layout.fingers():
+        x0, y0, x1, y1 = finger["box"]
+        if finger["kind"] == kind and abs(x1 - x0 - l) < 1e-3 and abs(y1 - y0 - w) < 1e-3 and not shorted(finger):
+            found.append(finger)
+    return found
+
+
+def is_lvt(layout, finger):
+    return overlaps(layout.boxes["lvtn"], finger["box"])
+
+
+@pytest.mark.parametrize("copy, cell, original", [("XMG", "frontend", "XMCGI"), ("XMTP", "postamp", "XM1"),
+                                                   ("XMTX", "postamp", "XMT1"), ("XMFX", "buffer", "XMK1")])
+def test_bias_copies_have_the_geometry_they_copy(copy, cell, original, bias, request):
+    # One finger of the same width, length, kind and orientation (poly across the width, w along y)
+    w, l, model = schematic_size(cell, original)
+    assert schematic_size("bias", copy)[:2] == (w, l)
+    found = real_fingers(bias, w, l)
+    log(f"{copy}: {len(found)} finger of {w} x {l} um in bias, copying {cell}'s {original}")
+    assert len(found) == 1, f"bias holds {len(found)} working {w} x {l} um nfet fingers"
+    assert is_lvt(bias, found[0]) == model.endswith("_lvt")
+    if cell != "buffer":
+        drawn = request.getfixturevalue(cell)
+        targets = real_fingers(drawn, w, l)
+        assert targets, f"{cell} has no {w} x {l} um finger"
+        assert all(is_lvt(drawn, finger) == model.endswith("_lvt") for finger in targets)
+
+
+def test_bias_gate_stack_resistors_are_sink_units(bias, frontend):
+    # The four gate-stack units have the size and orientation of the sink's units and their pitch
+    w, l, _ = schematic_size("frontend", "XRSKI")
+
+    def units(layout):
+        return [(width, length, heads) for width, length, heads in layout.resistors()
+                if abs(width - w) < 0.011 and abs(length - l) < 0.011]
+
+    def vertical(heads):
+        return heads[0][0][1] < heads[1][0][1] - 1.0
+
+    drawn, sink = units(bias), units(frontend)
+    log(f"gate stack: {len(drawn)} strips of {w} x {l} um in bias, {len(sink)} in frontend")
+    assert len(drawn) == 6 and len(sink) >= 8
+    assert all(vertical(heads) for _, _, heads in drawn + sink)
+    pitch = sorted({round(heads[0][0][0], 3) for _, _, heads in drawn})
+    sink_pitch = sorted({round(heads[0][0][0], 3) for _, _, heads in sink})
+    assert np.allclose(np.diff(pitch), np.diff(sink_pitch)[0], atol=1e-3)
+    assert sum(heads[0][1] == heads[1][1] for _, _, heads in drawn) == 2, "the gate stack needs a dummy each end"
+
+
+def diffusion_rows(fingers):
+    rows = {}
+    for finger in fingers:
+        rows.setdefault((round(finger["box"][1], 3), round(finger["box"][3], 3)), []).append(finger)
+    return rows
+
+
+@pytest.mark.parametrize("kind, gate_pin", [("nfet", "ibias"), ("pfet", None)])
+def test_bias_mirror_rows(kind, gate_pin, bias):
+    # Every finger of a mirror row has one geometry, the rows end in shorted dummies, and every mirror with
+    # four fingers or more has its centroid at the rows' centre
+    if kind == "nfet":
+        fingers = [finger for finger in bias.fingers() if finger["kind"] == "nfet"
+                   and (bias.net_name(finger["gate"]) == gate_pin or shorted(finger))]
+        rows = {key: row for key, row in diffusion_rows(fingers).items()
+                if any(bias.net_name(finger["gate"]) == gate_pin and not shorted(finger) for finger in row)}
+        supply = "vss"
+    else:
+        rows = diffusion_rows([finger for finger in bias.fingers() if finger["kind"] == "pfet"])
+        supply = "vdd"
+    sizes = {(round(f["box"][2] - f["box"][0], 3), round(f["box"][3] - f["box"][1], 3))
+             for row in rows.values() for f in row}
+    log(f"{kind} mirror rows: {len(rows)}, finger sizes {sizes}")
+    assert len(rows) == (2 if kind == "nfet" else bias_script.PFET_ROWS) and len(sizes) == 1
+
+    # Group working fingers by the net that is not the supply: a drain, or the node under a cascode
+    groups = {}
+    for row in rows.values():
+        row.sort(key=lambda finger: finger["box"][0])
+        assert shorted(row[0]) and shorted(row[-1]), "a mirror row must end in shorted dummies"
+        for finger in row[1:-1]:
+            if shorted(finger):
+                continue
+            nets = [net for net in finger["channel"] if bias.net_name(net) != supply]
+            if len(nets) == 1:
+                groups.setdefault(nets[0], []).append(finger)
+    everything = [finger for group in groups.values() for finger in group]
+    centre_x = np.mean([centre(finger["box"])[0] for finger in everything])
+    centre_y = np.mean([centre(finger["box"])[1] for finger in everything])
+    # A mirror with an odd finger has it at a row's end, which moves its centroid by up to two pitches
+    pitch = sizes.pop()[0] + 0.33
+    for net, group in groups.items():
+        if len(group) < 4:
+            continue
+        x = np.mean([centre(finger["box"])[0] for finger in group])
+        y = np.mean([centre(finger["box"])[1] for finger in group])
+        log(f"{kind} mirror of {len(group)} fingers: centroid off by {x - centre_x:+.2f}, {y - centre_y:+.2f} um")
+        assert abs(x - centre_x) <= 2 * pitch and abs(y - centre_y) <= 1.0
+
+
+def test_bias_capacitors_cover_no_device(bias):
+    # The MIMs sit over their filter resistors only
+    plates = bias.boxes["capm"]
+    assert len(plates) == 4
+    for plate in plates:
+        for layer in ("diff", "tap"):
+            assert not overlaps(bias.boxes[layer], plate), f"a MIM covers {layer}"

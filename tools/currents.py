@@ -95,6 +95,36 @@ def branch_currents(currents, devices):
     paths["pa_tail2"] = total("xpa", "vtail", {"s2", "vss"})
     paths["pa_vdd"] = paths["pa_pair1"] + paths["pa_pair2"]
     paths["pa_vss"] = paths["pa_tail1"] + paths["pa_tail2"]
+    paths.update(bias_currents(currents, devices, total))
+    return paths
+
+
+def bias_currents(currents, devices, total):
+    """The bias block's paths in mA: its supplies and the branch that each copy feeds.
+
+    The drawn mirrors are many fingers, so each branch is the sum over the devices on its nets.
+    """
+    def through(net, kind):
+        found = [abs(currents[name]) for name, (where, model, nets) in devices.items()
+                 if where == "xbias" and kind in model and net in (nets[0], nets[2]) and name in currents]
+        if not found:
+            raise CurrentError(f"no {kind} of the bias block on {net}")
+        return sum(found) * 1e3
+
+    paths = {
+        "bias_ibias": total("xbias", "ibias", {"nr1", "vss"}),
+        "bias_gate_stack": total("xbias", "vgx", {"vgx", "ng"}),
+        "bias_tail": through("tx", "pfet"),
+        "bias_shift": total("xbias", "ibias", {"gt", "vss"}),
+        "bias_follower": through("fx", "pfet"),
+        "bias_loop": through("idc", "pfet"),
+        "bias_cascode_bias": total("xbias", "vcn", {"vcn", "vss"}),
+        "bias_sense": through("ibt", "nfet"),
+    }
+
+    # The cascode bias resistor from vdd feeds the vcn diode; the gate stack leaves through its resistors
+    paths["bias_vdd"] = through("vdd", "pfet") + paths["bias_cascode_bias"]
+    paths["bias_vss"] = through("vss", "nfet") + paths["bias_gate_stack"]
     return paths
 
 
@@ -143,7 +173,7 @@ def write_table(path, results, corners, commit):
         f"# corners: {' '.join(corners)}",
         f"# codes: {' '.join(map(str, codes))}",
         f"# commit: {commit}",
-        "# frontend and postamp from their extracted layouts; currents in mA",
+        "# frontend, postamp and bias from their extracted layouts; currents in mA",
         "corner code path current_ma",
     ]
     for corner in corners:
@@ -180,7 +210,8 @@ def main():
     for corner in corners:
         worst = max(results[corner].items(), key=lambda item: item[1]["fe_fix_in"])
         runs.log(f"{corner}: fixed leg {worst[1]['fe_fix_in']:.3f} mA at code {worst[0]}, "
-                 f"postamp vss {max(paths['pa_vss'] for paths in results[corner].values()):.3f} mA")
+                 f"postamp vss {max(paths['pa_vss'] for paths in results[corner].values()):.3f} mA, "
+                 f"bias vss {max(paths['bias_vss'] for paths in results[corner].values()):.3f} mA")
     runs.log(f"wrote {args.table}")
     return 0
 

@@ -113,3 +113,15 @@ In the DC-coupled mode the integrator node is held on the injection reference th
 ## The swapped-sense fault first crashed the bench
 
 With the sense inputs swapped the transimpedance has no low corner, and the loop bench's ngspice measure of the corner failed before the residual was printed, so the fault would have counted as a crash. The bench now runs the transient first and reads the corner in Python from the AC curve (piarxtia/loop.py), and a missing corner leaves only that row without a figure. The fault then reads 74 to 250 mV at tt.
+
+## The stacked pfet units broke the mirrors apart in LVS
+
+The pfet mirrors of the bias block are drawn as units of four fingers on one diffusion, a mirror finger, two cascode fingers and a mirror finger, so every unit starts and ends on vdd. The first layout left the node between the mirror and its cascode inside each unit. The schematic joins all fingers of a mirror at one such node (np1, npt, npf, npd), so netgen found 114 pfets where the schematic has 10 after merging. Every unit's middle node now rises to a track and a spine of its own, which joins the fingers as the schematic does.
+
+## Folded resistor heads off the grid
+
+The first fold of the 1 MOhm vg filter cut it into 26 segments of 38.545 um. Half of that length is not a multiple of the 5 nm grid, so each segment's head and contact were rounded apart by one grid step, and Magic reported 25 heads shorter than licon.1c and li.5 allow. The segments of the bias block's folded resistors now come in steps of 10 nm, and the last segment takes up the rest.
+
+## XMTP's dummies had no room for their gate contacts
+
+At 0.15 um length, single-finger gate contacts on a 0.48 um pitch leave 0.15 um between their poly pads, against 0.21 um for poly.2. The tail reference's pair finger XMTP is drawn without dummies, and its source and drain step out in met2 before they rise, so that its gate rises alone.

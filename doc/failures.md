@@ -125,3 +125,7 @@ The first fold of the 1 MOhm vg filter cut it into 26 segments of 38.545 um. Hal
 ## XMTP's dummies had no room for their gate contacts
 
 At 0.15 um length, single-finger gate contacts on a 0.48 um pitch leave 0.15 um between their poly pads, against 0.21 um for poly.2. The tail reference's pair finger XMTP is drawn without dummies, and its source and drain step out in met2 before they rise, so that its gate rises alone.
+
+## The schematic's sense reference ran 17 % low
+
+XMND1 is meant to sink an eighth of XMR1's 20 uA into ibt. In the schematic it is one 2 um finger against XMR1's single 16 um device, and the narrow finger needs more V_GS in this kit, so it carried 2.08 uA at tt (op bench, schematic bias). Drawn, every mirror on ibias is made of the same 2 um fingers, and XMND1 carries 2.40 to 2.52 uA over the six corners (tools/currents.py, extracted bias). The loop's sense tail grows with it, and its low corner moves from 12.6 to 35.4 kHz to 14.5 to 41.4 kHz at ss_hot and ff_cold (dcoc bench, extracted bias), inside the 10 to 50 kHz row. XMTS, now drawn in the same fingers, carries 10.39 uA at tt against 10.31 uA as one 8 um device, so the post-amplifier's tails carry 0.3 to 0.6 % less than on the schematic (bias_tail bench at the four locked corners).

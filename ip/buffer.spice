@@ -4,8 +4,4 @@ XMF1 vdd vdp outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=
 XMF2 vdd vdn outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58 m=8 $ matched to XMF1
 XMK1 outp vsf vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=9.58 ps=9.58 m=10 $ 0.5 mA sink, V_dsat 0.13 V at tt
 XMK2 outn vsf vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=9.58 ps=9.58 m=10 $ matched to XMK1
-
-* wire loads, estimated, drop when drawn
-CWOP outp vss 10f
-CWON outn vss 10f
 .ends buffer

@@ -3,7 +3,4 @@
 XRREF vrep vref vss sky130_fd_pr__res_high_po w=0.35 l=99.364 $ 100 kOhm
 XCREFD vref vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd
 XCREFS vref vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 47 fF to vss, so vref follows vdd by 0.985 above 320 kHz as vcg does between dark and 50 uA
-
-* wire loads, estimated, drop when drawn
-CWREF vref vss 5f
 .ends reffilter

@@ -34,6 +34,15 @@ HEADER = ("command", "corners", "codes", "commit")
 PATHS = ["fe_cg_in", "fe_cg_rep", "fe_fix_in", "fe_fix_rep", "fe_sink_in", "fe_sink_rep", "fe_vdd", "fe_vss",
          "pa_pair1", "pa_pair2", "pa_tail1", "pa_tail2", "pa_vdd", "pa_vss"]
 PATHS += [f"fe_branch{bit}_{side}" for bit in range(4) for side in ("in", "rep")]
+PATHS += ["bf_follower1", "bf_follower2", "bf_sink1", "bf_sink2", "bf_vdd", "bf_vss"]
+
+# Buffer devices by gate and channel nets, with the current path that each carries
+BUFFER_DEVICES = {
+    ("vdp", frozenset(("vdd", "outp"))): ("XMF1", "bf_follower1"),
+    ("vdn", frozenset(("vdd", "outn"))): ("XMF2", "bf_follower2"),
+    ("vsf", frozenset(("outp", "vss"))): ("XMK1", "bf_sink1"),
+    ("vsf", frozenset(("outn", "vss"))): ("XMK2", "bf_sink2"),
+}
 
 
 def log(message):
@@ -268,6 +277,9 @@ def resistor_currents(cell, worst):
         elif name == "XRS":
             # The degeneration carries only the signal between s1 and s2
             current = 0.0
+        elif name == "XRREF":
+            # The reference filter feeds only gates
+            current = 0.0
         else:
             raise ValueError(f"{cell}: no current path for {name}")
         key = (round(device["w"], 3), round(device["l"], 3))
@@ -377,6 +389,52 @@ def centroid(fingers):
     return float((widths * xs).sum() / widths.sum()), float(widths.sum())
 
 
+def buffer_fingers(layout):
+    """{device: fingers} of the buffer, by gate and channel nets; dummies, wholly on vss, are left out."""
+    groups = {}
+    for finger in layout.fingers():
+        gate = layout.net_name(finger["gate"])
+        channel = frozenset(layout.net_name(net) for net in finger["channel"])
+        if gate == "vss" and channel == {"vss"}:
+            continue
+        if (gate, channel) not in BUFFER_DEVICES:
+            raise ValueError(f"a buffer finger at x {finger['box'][0]:.2f} has gate {gate} between {sorted(map(str, channel))}")
+        groups.setdefault(BUFFER_DEVICES[gate, channel][0], []).append(finger)
+    return groups
+
+
+def column_failures(layout, finger_current):
+    """Shortfalls of every source and drain column of the real fingers, and the count of columns checked.
+
+    finger_current gives the current of one finger in mA by device. A column shared by two fingers carries both.
+    Each column needs its mcon, and a column that leaves the row in met2 its via; one that stays in met1 its width.
+    """
+    columns = {}
+    for device, fingers in buffer_fingers(layout).items():
+        for finger in fingers:
+            x0, y0, x1, y1 = finger["box"]
+            for x in (x0 - 0.165, x1 + 0.165):
+                node = layout.shape_at("li", (x, (y0 + y1) / 2))
+                entry = columns.setdefault(node, {"current": 0.0, "box": finger["box"]})
+                entry["current"] += finger_current[device]
+    failures = []
+    for node, entry in columns.items():
+        (x0, y0), (x1, y1) = layout.shapes["li"][node[1]].bounding_box()
+        name, current = layout.net_name(layout.find(node)), entry["current"]
+        where = f"{name} column at x {(x0 + x1) / 2:.2f}"
+        mcons = layout.count("mcon", (x0, y0, x1, y1))
+        if mcons < cuts_for("mcon", current):
+            failures.append(f"{where}: {mcons} mcon for {current:.3f} mA")
+        strap = (x0 - 0.1, entry["box"][1], x1 + 0.1, entry["box"][3])
+        vias = layout.count("via", strap)
+        if name == "vss":
+            if vias or 0.26 < width_for("met1", current):
+                failures.append(f"{where}: a vss column must leave in met1 at least {width_for('met1', current):.2f} um wide")
+        elif vias < cuts_for("via", current):
+            failures.append(f"{where}: {vias} via for {current:.3f} mA")
+    return failures, len(columns)
+
+
 # Fixtures
 
 @pytest.fixture(scope="module")
@@ -398,6 +456,16 @@ def frontend():
 @pytest.fixture(scope="module")
 def postamp():
     return load("postamp")
+
+
+@pytest.fixture(scope="module")
+def buffer():
+    return load("buffer")
+
+
+@pytest.fixture(scope="module")
+def reffilter():
+    return load("reffilter")
 
 
 # The current table and its reader
@@ -434,7 +502,7 @@ def test_generator_reads_every_device_table():
 
 
 def test_generator_splits_the_branch_currents():
-    # Two CG fingers a side, the bit-3 switches on, and a loop that puts 30 uA into srep
+    # Two CG fingers a side, the bit-3 switches on, a loop that puts 30 uA into srep, and a buffer finger each
     devices = {"xfe.x1": ("xfe", "sky130_fd_pr__nfet_01v8", ["vcg", "vg", "in", "vss"]),
                "xfe.x2": ("xfe", "sky130_fd_pr__nfet_01v8", ["in", "vg", "vcg", "vss"]),
                "xfe.x3": ("xfe", "sky130_fd_pr__nfet_01v8", ["vrep", "vg", "srep", "vss"]),
@@ -444,13 +512,19 @@ def test_generator_splits_the_branch_currents():
                "xpa.x1": ("xpa", "sky130_fd_pr__nfet_01v8_lvt", ["vdn", "vcg", "s1", "vss"]),
                "xpa.x2": ("xpa", "sky130_fd_pr__nfet_01v8_lvt", ["vdp", "vref", "s2", "vss"]),
                "xpa.x3": ("xpa", "sky130_fd_pr__nfet_01v8", ["s1", "vtail", "vss", "vss"]),
-               "xpa.x4": ("xpa", "sky130_fd_pr__nfet_01v8", ["s2", "vtail", "vss", "vss"])}
+               "xpa.x4": ("xpa", "sky130_fd_pr__nfet_01v8", ["s2", "vtail", "vss", "vss"]),
+               "xbuf.x1": ("xbuf", "sky130_fd_pr__nfet_01v8_lvt", ["vdd", "vdp", "outp", "vss"]),
+               "xbuf.x2": ("xbuf", "sky130_fd_pr__nfet_01v8_lvt", ["outn", "vdn", "vdd", "vss"]),
+               "xbuf.x3": ("xbuf", "sky130_fd_pr__nfet_01v8", ["outp", "vsf", "vss", "vss"]),
+               "xbuf.x4": ("xbuf", "sky130_fd_pr__nfet_01v8", ["outn", "vsf", "vss", "vss"]),
+               "xbuf.x5": ("xbuf", "sky130_fd_pr__nfet_01v8", ["vss", "vss", "vss", "vss"])}
     for bit in range(4):
         for side in "ir":
             devices[f"xfe.s{bit}{side}"] = ("xfe", "sky130_fd_pr__pfet_01v8", [f"nb{bit}{side}", f"trim{bit}", "vdd", "vdd"])
     currents = {"xfe.x1": 3.0e-4, "xfe.x2": 3.5e-4, "xfe.x3": 3.2e-4, "xfe.x4": 3.1e-4,
                 "xdcoc.xmns": 5.0e-5, "xdcoc.xmpi": 8.0e-5, "xpa.x1": 8.0e-4, "xpa.x2": 7.9e-4,
-                "xpa.x3": 8.1e-4, "xpa.x4": 7.8e-4}
+                "xpa.x3": 8.1e-4, "xpa.x4": 7.8e-4, "xbuf.x1": 5.0e-4, "xbuf.x2": -5.2e-4,
+                "xbuf.x3": 5.1e-4, "xbuf.x4": 4.9e-4, "xbuf.x5": 0.0}
     currents.update({f"xfe.s{bit}{side}": 0.0 for bit in range(3) for side in "ir"})
     currents.update({"xfe.s3i": 2.0e-4, "xfe.s3r": 1.5e-4})
     paths = generator.branch_currents(currents, devices)
@@ -462,6 +536,8 @@ def test_generator_splits_the_branch_currents():
     assert paths["fe_sink_rep"] == pytest.approx(0.66)
     assert paths["fe_vss"] == pytest.approx(1.31)
     assert paths["pa_vss"] == pytest.approx(1.59) and paths["pa_vdd"] == pytest.approx(1.59)
+    assert paths["bf_follower1"] == pytest.approx(0.5) and paths["bf_follower2"] == pytest.approx(0.52)
+    assert paths["bf_vdd"] == pytest.approx(1.02) and paths["bf_vss"] == pytest.approx(1.0)
     del currents["xpa.x4"]
     with pytest.raises(generator.CurrentError):
         generator.branch_currents(currents, devices)
@@ -554,6 +630,7 @@ def test_s1_and_s2_carry_the_tail_current(postamp, currents):
     ("frontend", {"vss": "fe_vss", "vdd": "fe_vdd", "in": "fe_cg_in", "srep": "fe_cg_rep",
                   "vcg": "fe_cg_in", "vrep": "fe_cg_rep"}),
     ("postamp", {"vss": "pa_vss", "vdd": "pa_vdd"}),
+    ("buffer", {"vss": "bf_vss", "vdd": "bf_vdd"}),
 ])
 def test_supply_and_signal_straps(cell, pins, currents, request):
     layout = request.getfixturevalue(cell)
@@ -572,7 +649,7 @@ def test_postamp_output_tracks(postamp, currents):
         assert long > 5 and short >= width_for("met2", currents[path])
 
 
-@pytest.mark.parametrize("cell", ["frontend", "postamp"])
+@pytest.mark.parametrize("cell", ["frontend", "postamp", "buffer"])
 def test_ptaps_near_every_nfet(cell, request):
     layout = request.getfixturevalue(cell)
     diffs = nfet_diffusions(layout)
@@ -628,3 +705,79 @@ def test_capacitor_covers_no_device(postamp):
     assert len(plates) == 1
     for layer in ("diff", "poly", "met1", "met2"):
         assert not overlaps(postamp.boxes[layer], plates[0]), f"the MIM covers {layer}"
+
+
+def test_buffer_columns_carry_their_current(buffer, currents):
+    devices = geometry.read_devices(ROOT / "ip" / "buffer.spice", "buffer")
+    finger_current = {name: currents[path] / devices[name].get("m", 1) for name, path in BUFFER_DEVICES.values()}
+    failures, checked = column_failures(buffer, finger_current)
+    log(f"buffer: {checked} source and drain columns checked")
+    assert checked == 2 * (8 + 1) + 2 * (10 + 1), "the buffer's columns are not two ABBA diffusions a row"
+    assert not failures, "\n".join(failures)
+
+
+def test_buffer_output_lines_carry_their_current(buffer, currents):
+    lower, upper = buffer.links["via2"]
+    for pin, paths in (("outp", ("bf_follower1", "bf_sink1")), ("outn", ("bf_follower2", "bf_sink2"))):
+        current = max(currents[path] for path in paths)
+        line = buffer.shape_at("met3", buffer.pins[pin][1])
+        landings = {}
+        for index in np.flatnonzero(upper == line[1]):
+            landings[lower[index]] = landings.get(lower[index], 0) + 1
+        assert len(landings) == 2, f"{pin} lands on {len(landings)} tracks, not the sinks' and the followers'"
+        for shape, count in landings.items():
+            short, long = max((sorted((x1 - x0, y1 - y0)) for x0, y0, x1, y1 in buffer.rects_in("met2", ("met2", shape))),
+                              key=lambda pair: pair[1])
+            log(f"buffer {pin}: {count} via2 onto a {short:.2f} x {long:.2f} um track, for {current:.3f} mA")
+            assert count >= cuts_for("via2", current)
+            assert long > 5 and short >= width_for("met2", current)
+        narrow = min(min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in buffer.rects_in("met3", line) if max(x1 - x0, y1 - y0) > 5)
+        assert narrow >= width_for("met3", current)
+
+
+def test_buffer_pairs_in_common_centroid(buffer):
+    groups = buffer_fingers(buffer)
+    for first, second, count in (("XMF1", "XMF2", 8), ("XMK1", "XMK2", 10)):
+        a, b = groups.get(first, []), groups.get(second, [])
+        (xa, wa), (xb, wb) = centroid(a), centroid(b)
+        ya = float(np.mean([centre(finger["box"])[1] for finger in a]))
+        yb = float(np.mean([centre(finger["box"])[1] for finger in b]))
+        ends = (sum(finger["end"] for finger in a), sum(finger["end"] for finger in b))
+        log(f"{first} at x {xa:+.3f}, {second} at x {xb:+.3f}, {wa:.1f} um of width each, "
+            f"{ends[0]} and {ends[1]} fingers at a diffusion end")
+        assert len(a) == len(b) == count
+        assert wa == pytest.approx(wb, abs=1e-6)
+        assert xa == pytest.approx(xb, abs=0.01) and ya == pytest.approx(yb, abs=0.01)
+        assert ends[0] == ends[1]
+
+
+def test_buffer_dummies_end_every_diffusion(buffer):
+    # Every diffusion of real fingers has a dummy diffusion on both sides, so no end column faces the other device
+    diffs = sorted((tuple(box) for box in nfet_diffusions(buffer)), key=lambda box: (box[1], box[0]))
+    rows = {}
+    for box in diffs:
+        rows.setdefault(round(box[1], 3), []).append(box)
+    real = {tuple(finger["box"][:2]) for fingers in buffer_fingers(buffer).values() for finger in fingers}
+    assert len(rows) == 2
+    for row in rows.values():
+        kinds = ["real" if any(box[0] < x < box[2] and abs(y - box[1]) < 1e-6 for x, y in real) else "dummy"
+                 for box in sorted(row)]
+        log(f"buffer row at y {row[0][1]:.2f}: {' '.join(kinds)}")
+        assert kinds == ["dummy", "real", "dummy", "real", "dummy"]
+
+
+def test_reffilter_resistor_and_plates(reffilter):
+    devices = geometry.read_devices(ROOT / "ip" / "reffilter.spice", "reffilter")
+    segments = reffilter.resistors()
+    total = sum(l for _, l, _ in segments)
+    log(f"reffilter: {len(segments)} segments, {total:.3f} um of body against {devices['XRREF']['l']} um")
+    assert all(w == pytest.approx(devices["XRREF"]["w"]) for w, _, _ in segments)
+    assert total == pytest.approx(devices["XRREF"]["l"], abs=0.01)
+    free = [reffilter.net_name(net) for _, _, heads in segments for _, net in heads]
+    assert sorted(name for name in free if name) == ["vref", "vrep"]
+    plates = sorted(round(x1 - x0, 3) * round(y1 - y0, 3) for x0, y0, x1, y1 in reffilter.boxes["capm"])
+    expected = sorted(devices[name]["w"] * devices[name]["l"] for name in ("XCREFS", "XCREFD"))
+    assert plates == pytest.approx(expected, rel=1e-3)
+    for plate in reffilter.boxes["capm"]:
+        for layer in ("diff", "poly", "met1", "met2"):
+            assert not overlaps(reffilter.boxes[layer], plate), f"a MIM covers {layer}"

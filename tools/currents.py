@@ -95,6 +95,13 @@ def branch_currents(currents, devices):
     paths["pa_tail2"] = total("xpa", "vtail", {"s2", "vss"})
     paths["pa_vdd"] = paths["pa_pair1"] + paths["pa_pair2"]
     paths["pa_vss"] = paths["pa_tail1"] + paths["pa_tail2"]
+
+    paths["bf_follower1"] = total("xbuf", "vdp", {"vdd", "outp"})
+    paths["bf_follower2"] = total("xbuf", "vdn", {"vdd", "outn"})
+    paths["bf_sink1"] = total("xbuf", "vsf", {"outp", "vss"})
+    paths["bf_sink2"] = total("xbuf", "vsf", {"outn", "vss"})
+    paths["bf_vdd"] = paths["bf_follower1"] + paths["bf_follower2"]
+    paths["bf_vss"] = paths["bf_sink1"] + paths["bf_sink2"]
     return paths
 
 
@@ -143,7 +150,7 @@ def write_table(path, results, corners, commit):
         f"# corners: {' '.join(corners)}",
         f"# codes: {' '.join(map(str, codes))}",
         f"# commit: {commit}",
-        "# frontend and postamp from their extracted layouts; currents in mA",
+        "# frontend, reffilter, postamp and buffer from their extracted layouts; currents in mA",
         "corner code path current_ma",
     ]
     for corner in corners:
@@ -180,7 +187,8 @@ def main():
     for corner in corners:
         worst = max(results[corner].items(), key=lambda item: item[1]["fe_fix_in"])
         runs.log(f"{corner}: fixed leg {worst[1]['fe_fix_in']:.3f} mA at code {worst[0]}, "
-                 f"postamp vss {max(paths['pa_vss'] for paths in results[corner].values()):.3f} mA")
+                 f"postamp vss {max(paths['pa_vss'] for paths in results[corner].values()):.3f} mA, "
+                 f"buffer vss {max(paths['bf_vss'] for paths in results[corner].values()):.3f} mA")
     runs.log(f"wrote {args.table}")
     return 0
 

@@ -34,7 +34,7 @@ CHECK_PLOTS = FOLDER / "check"
 JOBS = 2
 ZIN_LIMIT = 200
 ZIN_BAND = 500e6
-TRANSISTORS = "transistors, extracted frontend and postamp"
+TRANSISTORS = "transistors, extracted frontend, reffilter, postamp and buffer"
 SIZE = (6, 3.6)
 DPI = 100
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/piarxtia.toml"
 TYPICAL = "tt"
 # signoff names the leaves it simulates from their schematics; the others come from their layouts
-SCHEMATIC_LEAVES = "Schematic of bias, reffilter, buffer"
+SCHEMATIC_LEAVES = "Schematic of bias, dcoc"
 
 
 class RunError(RuntimeError):

@@ -33,10 +33,23 @@ echo "r_held_mv = $&held_mv"
 echo "r_offset_signed_mv = $&offset_signed_mv"
 echo "r_drift_mv = $&drift_mv"
 
-* transimpedance in the receiver mode, for the loop's low corner
+* transimpedance in the receiver mode, for the loop's low corner at both ends and inside the net injection range
+alter ipd dc = -40e-6
 ac dec 20 100 10e6
 let tz = db(v(outp) - v(outn))
-wrdata dcoc_ac.txt tz
+wrdata dcoc_ac_minus40.txt tz
+alter ipd dc = 0
+ac dec 20 100 10e6
+let tz = db(v(outp) - v(outn))
+wrdata dcoc_ac_0.txt tz
+alter ipd dc = 50e-6
+ac dec 20 100 10e6
+let tz = db(v(outp) - v(outn))
+wrdata dcoc_ac_50.txt tz
+alter ipd dc = 90e-6
+ac dec 20 100 10e6
+let tz = db(v(outp) - v(outn))
+wrdata dcoc_ac_90.txt tz
 
 * residual at the ends of the net injection range, -40 and +90 uA referred to in
 alter ipd dc = -40e-6

@@ -36,15 +36,26 @@ SIGNAL_PATH = {
     "xbuf.xmk2": ("xbuf", "vsf", {"outn", "vss"}),
 }
 SINKS = ("xpa.xmt1", "xpa.xmt2", "xbuf.xmk1", "xbuf.xmk2")
-# Offset loop's sense tail and injection devices, found in the same way
+# Offset loop's devices that carry current in saturation, found in the same way
 DCOC_DEVICES = {
+    "xdcoc.xmpb": ("xdcoc", "ibt", {"ibt", "vdd"}),
     "xdcoc.xmpt": ("xdcoc", "ibt", {"tail", "vdd"}),
-    "xdcoc.xmnv": ("xdcoc", "y", {"nv", "nvs"}),
-    "xdcoc.xmpi": ("xdcoc", "nv", {"srep", "vdd"}),
+    "xdcoc.xms1": ("xdcoc", "gp", {"na", "tail"}),
+    "xdcoc.xms2": ("xdcoc", "gn", {"y", "tail"}),
+    "xdcoc.xml1": ("xdcoc", "na", {"nb", "vss"}),
+    "xdcoc.xml2": ("xdcoc", "na", {"nc", "vss"}),
+    "xdcoc.xmc1": ("xdcoc", "idc", {"na", "nb"}),
+    "xdcoc.xmc2": ("xdcoc", "idc", {"y", "nc"}),
+    "xdcoc.xmnr": ("xdcoc", "idc", {"idc", "nr"}),
     "xdcoc.xmns": ("xdcoc", "idc", {"srep", "ns"}),
+    "xdcoc.xmnv": ("xdcoc", "y", {"nv", "nvs"}),
+    "xdcoc.xmpm": ("xdcoc", "nv", {"nv", "vdd"}),
+    "xdcoc.xmpi": ("xdcoc", "nv", {"srep", "vdd"}),
 }
-# Average photocurrent of the second operating point, the top of the range, for the injection devices
+# Average photocurrent of the second operating point
 LOADED_IAVG = 50e-6
+# Input currents at which the op bench checks the loop's devices: the ends of the net injection range and inside it
+DCOC_CURRENTS = {"minus40": -40e-6, "0": 0.0, "50": LOADED_IAVG, "90": 90e-6}
 # Trim switches sit in triode by design, so the saturation check leaves them out
 SWITCH_GATE = re.compile(r"trim\d")
 # Bias devices below this current are left out of the bias margin
@@ -53,8 +64,9 @@ CARRYING = 100e-9
 TOP_CODES = (13, 14, 15)
 SUPPLY_FIGURES = ("supply_gain", "supply_1meg", "supply_100meg", "supply_1g")
 
-# Settle bench: its three transients, the band about the final value, and the stretch at the end that must be at rest
-SETTLE_RUNS = ("step", "enable", "power")
+# Settle bench: its transients, the band about the final value, and the stretch at the end of each run that must
+# lie within half the band
+SETTLE_RUNS = ("step", "enable", "power", "power_dark", "power_low", "power_high")
 SETTLE_BAND = 2e-3
 SETTLE_TAIL = 10e-6
 
@@ -609,13 +621,13 @@ def operating_point(corner, code, tag, table=True, iavg=0.0):
     tightest_sink = min(sinks, key=sinks.get)
     log(f"{where}: tightest tail or follower sink {which(tightest_sink)} at {sinks[tightest_sink]:.3f} V")
 
-    # Offset loop's tail and injection
+    # Offset loop's devices
     loop = worst_fingers(devices, nets, DCOC_DEVICES)
     if len(loop) != len(DCOC_DEVICES):
         raise BenchError(f"op: found {len(loop)} of the {len(DCOC_DEVICES)} offset-loop devices")
     tightest_loop = min(loop, key=lambda role: loop[role][0])
-    listed = ", ".join(f"{role} {margin:.3f} V" for role, (margin, _) in loop.items())
-    log(f"{where}: offset-loop tail and injection from saturation: {listed}")
+    listed = ", ".join(f"{role.split('.')[1]} {loop[role][0]:.3f}" for role in DCOC_DEVICES)
+    log(f"{where}: offset-loop devices from saturation (V): {listed}")
 
     # Bias devices that carry current
     bias = {name: abs(v["vds"]) - abs(v["vdsat"]) for name, v in devices.items()
@@ -687,14 +699,20 @@ def bench_op(corner):
     log(f"operating point at the default code and at the trimmed code {code}")
     default = operating_point(corner, trim.DEFAULT_CODE, "default")
     trimmed = operating_point(corner, code, "trimmed")
-    log(f"offset loop at the trimmed code with {LOADED_IAVG * 1e6:g} uA")
-    loaded = operating_point(corner, code, "trimmed_loaded", table=False, iavg=LOADED_IAVG)
-    trimmed["dcoc_margin_v"] = min(trimmed["dcoc_margin_v"], loaded["dcoc_margin_v"])
+    log("offset loop at the trimmed code at the ends and inside its injection range")
+    loop = {"0": trimmed["dcoc_margin_v"]}
+    for tag, current in DCOC_CURRENTS.items():
+        if tag != "0":
+            loaded = operating_point(corner, code, f"trimmed_{tag}", table=False, iavg=current)
+            loop[tag] = loaded["dcoc_margin_v"]
+    trimmed["dcoc_margin_v"] = min(loop.values())
     log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
     top = {top_code: operating_point(corner, top_code, f"code{top_code}", table=False) for top_code in TOP_CODES}
     figure("code", code)
     for name, value in trimmed.items():
         figure(name, value)
+    for tag in DCOC_CURRENTS:
+        figure(f"dcoc_margin_{tag}_v", loop[tag])
     for name, value in default.items():
         figure(f"{name}_default", value)
     for top_code, values in top.items():
@@ -714,36 +732,39 @@ def bench_supply(corner):
     figure("eye_step_zero_mv", about_zero.opening * 1e3)
 
 
-def settling_time(time, value, event, band=SETTLE_BAND, tail=SETTLE_TAIL):
-    """Time from event until value stays within band of its last sample.
+def settling_time(time, value, event, final, band=SETTLE_BAND, tail=SETTLE_TAIL):
+    """Time from event until value stays within band of final, the value of an operating point.
 
-    The run's last stretch of length tail must move by at most a tenth of band, or its last sample is no final value.
+    The run's last stretch of length tail must lie within half the band of final. Otherwise the run is too short
+    to show that the output stays in the band, or it does not end at that operating point.
     """
     try:
         time = np.asarray(time, dtype=float)
         value = np.asarray(value, dtype=float)
+        final = float(final)
     except (TypeError, ValueError) as error:
-        raise BenchError(f"settle: waveform is not numeric: {error}") from None
+        raise BenchError(f"settle: waveform or final value is not numeric: {error}") from None
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise BenchError("settle: time and value must be equal 1-D arrays of 2 or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and math.isfinite(event)):
-        raise BenchError("settle: a time, value or the event is not finite")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and math.isfinite(event)
+            and math.isfinite(final)):
+        raise BenchError("settle: a time, value, the event or the final value is not finite")
     if not np.all(np.diff(time) > 0):
         raise BenchError("settle: time is not strictly increasing")
     if not time[0] <= event < time[-1] - tail:
         raise BenchError(f"settle: event at {event:.6g} s leaves no {tail:.6g} s before the end of the run, "
                          f"{time[0]:.6g} to {time[-1]:.6g} s")
 
-    # Check that the run has come to rest
-    final = value[-1]
-    last = value[time >= time[-1] - tail]
-    drift = last.max() - last.min()
-    if last.size < 2 or drift > band / 10:
-        raise BenchError(f"settle: the last {tail * 1e6:g} us still move by {drift * 1e3:.3f} mV, more than "
-                         f"{band / 10 * 1e3:g} mV, so the run is too short to give a final value")
+    # Check that the run ends at the final value
+    deviation = value - final
+    last = deviation[time >= time[-1] - tail]
+    worst = np.abs(last).max()
+    if last.size < 2 or worst > band / 2:
+        raise BenchError(f"settle: the last {tail * 1e6:g} us lie up to {worst * 1e3:.3f} mV from the final value "
+                         f"{final * 1e3:.3f} mV, more than {band / 2 * 1e3:g} mV, so the run is too short or does "
+                         "not end at the operating point")
 
     # Find the last sample outside the band, and interpolate to where the band is reached
-    deviation = value - final
     outside = np.flatnonzero((np.abs(deviation) > band) & (time >= event))
     if not outside.size:
         return 0.0
@@ -763,17 +784,27 @@ def slowest(times):
 
 def bench_settle(corner):
     code = bench_code(corner)
-    log(f"settling to within {SETTLE_BAND * 1e3:g} mV of the end of the run, at {LOADED_IAVG * 1e6:g} uA: "
-        "after the average steps from 0, after dcoc_en rises, after vdd and ibias ramp from 0 in 1 us")
+    log(f"settling to within {SETTLE_BAND * 1e3:g} mV of a receiver-mode operating point at the same photocurrent: "
+        f"after the average steps from 0 to {LOADED_IAVG * 1e6:g} uA, after dcoc_en rises at {LOADED_IAVG * 1e6:g} uA, "
+        "after vdd and ibias ramp from 0 in 1 us at 50, 0, -40 and +90 uA")
     values, _ = corner.run_deck(DECKS / "settle.sp", code, "settle", iavg=LOADED_IAVG, loop=1)
-    events = expect(values, [f"{name}_at" for name in SETTLE_RUNS], "settle")
+
+    # Check that every final value comes from the receiver mode at its case's photocurrent
+    supply, enable = expect(values, ["vdd", "final_dcoc_en"], "settle")
+    if not math.isclose(enable, supply, rel_tol=1e-6):
+        raise BenchError(f"settle: the operating points ran with dcoc_en at {enable:g} V, not at vdd {supply:g} V")
     times = {}
-    for name, event in zip(SETTLE_RUNS, events):
+    for name in SETTLE_RUNS:
+        event, current, final, final_current = expect(
+            values, [f"{name}_at", f"{name}_ipd", f"{name}_final", f"{name}_final_ipd"], "settle")
+        if not math.isclose(current, final_current, rel_tol=1e-6, abs_tol=1e-12):
+            raise BenchError(f"settle: {name} runs at {current * 1e6:g} uA, but its final value comes from "
+                             f"{final_current * 1e6:g} uA")
         time, differential = eye.read_waveform(corner.folder / f"settle_{name}.txt")
-        times[name] = settling_time(time, differential, event)
-        log(f"{name} at {event * 1e6:g} us: final {differential[-1] * 1e3:.3f} mV, swing "
-            f"{differential.min() * 1e3:.2f} to {differential.max() * 1e3:.2f} mV, "
-            f"settled after {times[name] * 1e6:.2f} us")
+        times[name] = settling_time(time, differential, event, final)
+        log(f"{name} at {event * 1e6:g} us, {current * 1e6:g} uA: final {final * 1e3:.3f} mV (op), end of the run "
+            f"{differential[-1] * 1e3:.3f} mV, swing {differential.min() * 1e3:.2f} to "
+            f"{differential.max() * 1e3:.2f} mV, settled after {times[name] * 1e6:.2f} us")
     for name in SETTLE_RUNS:
         figure(f"settle_{name}_us", times[name] * 1e6)
     name, longest = slowest(times)

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ import pytest
 from piarxtia import eye
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("trim", "eye", "bw", "zin", "noise", "op", "supply", "cid", "settle")
+DECKS = ("trim", "eye", "bw", "zin", "noise", "op", "supply", "cid", "settle", "dcoc")
 
 # Load the bench runner from its script
 SPEC = importlib.util.spec_from_file_location("bench_run", ROOT / "benches" / "run.py")
@@ -140,75 +141,125 @@ def test_supply_step_falls_in_the_read_pattern():
 
 TAU = 10e-6
 EVENT = 1e-6
+FINAL = 1.5e-3
 
 
-def decay(amplitude, tau=TAU, stop=200e-6, final=0.4e-3):
+def decay(amplitude, tau=TAU, stop=111e-6, final=FINAL):
     """An output at final that jumps by amplitude at EVENT and decays with tau."""
-    time = np.linspace(0, stop, 20001)
+    time = np.linspace(0, stop, 11101)
     value = final + np.where(time >= EVENT, amplitude * np.exp(-(time - EVENT) / tau), 0.0)
     return time, value
 
 
-@pytest.mark.parametrize("amplitude", [50e-3, -50e-3, 100e-3])
+def expected(amplitude, band=run.SETTLE_BAND):
+    return TAU * math.log(abs(amplitude) / band)
+
+
+@pytest.mark.parametrize("amplitude", [50e-3, -50e-3, 100e-3, -100e-3])
 def test_settling_time_known(amplitude):
     time, value = decay(amplitude)
-    found = run.settling_time(time, value, EVENT)
-    expected = TAU * math.log(abs(amplitude) / run.SETTLE_BAND)
-    print(f"{amplitude * 1e3:+g} mV step: {found * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
-    assert found == pytest.approx(expected, abs=2e-9)
+    found = run.settling_time(time, value, EVENT, FINAL)
+    print(f"{amplitude * 1e3:+g} mV step: {found * 1e6:.4f} us, expected {expected(amplitude) * 1e6:.4f} us")
+    assert found == pytest.approx(expected(amplitude), abs=2e-9)
+
+
+def test_settling_time_doubled_step_adds_tau_ln2():
+    single = run.settling_time(*decay(30e-3), EVENT, FINAL)
+    double = run.settling_time(*decay(60e-3), EVENT, FINAL)
+    assert double - single == pytest.approx(TAU * math.log(2), abs=2e-9)
+
+
+@pytest.mark.parametrize("band", [1e-3, 4e-3])
+def test_settling_time_band_is_2_mv(band):
+    # A band of 1 or 4 mV moves the answer by tau ln 2 either way
+    time, value = decay(50e-3)
+    assert run.SETTLE_BAND == 2e-3
+    assert run.settling_time(time, value, EVENT, FINAL, band=band) == pytest.approx(expected(50e-3, band), abs=2e-9)
+    assert abs(run.settling_time(time, value, EVENT, FINAL) - expected(50e-3, band)) > 0.9 * TAU * math.log(2)
+
+
+def test_settling_time_in_seconds():
+    time, value = decay(50e-3)
+    assert run.settling_time(time * 2, value, EVENT * 2, FINAL) == pytest.approx(2 * expected(50e-3), abs=4e-9)
+
+
+@pytest.mark.parametrize("final", [-FINAL, 0.0, 2 * FINAL])
+def test_settling_time_refuses_a_final_value_the_run_does_not_reach(final):
+    # A final value with its sign swapped, read as zero or doubled lies more than half the band from the run's end
+    time, value = decay(50e-3)
+    with pytest.raises(run.BenchError, match="final value"):
+        run.settling_time(time, value, EVENT, final)
+
+
+def test_settling_time_measures_from_the_final_value_not_zero():
+    # Rising from -48.5 mV to +1.5 mV, the output enters the band about the final value tau ln(25) after the
+    # event, and the band about zero tau ln(50 / 3.5) after it
+    time, value = decay(-50e-3)
+    from_zero = TAU * math.log(50e-3 / (run.SETTLE_BAND + FINAL))
+    found = run.settling_time(time, value, EVENT, FINAL)
+    assert found == pytest.approx(expected(-50e-3), abs=2e-9)
+    assert found - from_zero == pytest.approx(TAU * math.log(1.75), abs=2e-9)
 
 
 def test_settling_time_counts_from_the_event():
     time, value = decay(50e-3)
-    early = run.settling_time(time, value, 0.0)
-    late = run.settling_time(time, value, EVENT)
+    early = run.settling_time(time, value, 0.0, FINAL)
+    late = run.settling_time(time, value, EVENT, FINAL)
     assert early - late == pytest.approx(EVENT, abs=1e-12)
 
 
 def test_settling_time_ignores_what_comes_before_the_event():
     time, value = decay(50e-3)
     value = np.where(time < 0.5e-6, value + 0.1, value)
-    assert run.settling_time(time, value, EVENT) == pytest.approx(TAU * math.log(25), abs=2e-9)
+    assert run.settling_time(time, value, EVENT, FINAL) == pytest.approx(expected(50e-3), abs=2e-9)
 
 
 def test_settling_time_within_the_band_is_zero():
     time, value = decay(1.5e-3)
-    assert run.settling_time(time, value, EVENT) == 0.0
+    assert run.settling_time(time, value, EVENT, FINAL) == 0.0
 
 
-def test_settling_time_refuses_a_moving_end():
-    # With tau 60 us the last 10 us still move by 0.33 mV
-    time, value = decay(50e-3, tau=60e-6)
-    with pytest.raises(run.BenchError, match="still move"):
-        run.settling_time(time, value, EVENT)
+@pytest.mark.parametrize("tau, amplitude", [(60e-6, 50e-3), (27e-6, 50e-3)], ids=["outside the band", "outside half"])
+def test_settling_time_refuses_a_run_that_ends_too_early(tau, amplitude):
+    # The last 10 us lie 9.4 mV and 1.2 mV from the final value
+    time, value = decay(amplitude, tau=tau)
+    with pytest.raises(run.BenchError, match="too short"):
+        run.settling_time(time, value, EVENT, FINAL)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda t, v: (t[:-1], v), "equal"),
-    (lambda t, v: (t[:1], v[:1]), "equal"),
-    (lambda t, v: ([], []), "equal"),
-    (lambda t, v: (t, np.where(t > 5e-6, np.nan, v)), "not finite"),
-    (lambda t, v: (t[::-1], v), "increasing"),
-    (lambda t, v: (t, ["x"] * len(v)), "not numeric"),
-    (lambda t, v: (t[t < 5e-6], v[t < 5e-6]), "leaves no"),
-], ids=["short value", "one point", "empty", "nan", "reversed", "text", "short run"])
+    (lambda t, v, f: (t[:-1], v, f), "equal"),
+    (lambda t, v, f: (t, v[:-1], f), "equal"),
+    (lambda t, v, f: (t[:1], v[:1], f), "equal"),
+    (lambda t, v, f: ([], [], f), "equal"),
+    (lambda t, v, f: (None, v, f), "equal"),
+    (lambda t, v, f: (t, None, f), "equal"),
+    (lambda t, v, f: (t, v, None), "not numeric"),
+    (lambda t, v, f: (t, v, "x"), "not numeric"),
+    (lambda t, v, f: (t, v, float("nan")), "not finite"),
+    (lambda t, v, f: (t, np.where(t > 5e-6, np.nan, v), f), "not finite"),
+    (lambda t, v, f: (t[::-1], v, f), "increasing"),
+    (lambda t, v, f: (t, ["x"] * len(v), f), "not numeric"),
+    (lambda t, v, f: (t[t < 5e-6], v[t < 5e-6], f), "leaves no"),
+], ids=["time longer", "value longer", "one point", "empty", "no time", "no value", "no final", "text final",
+        "nan final", "nan", "reversed", "text", "short run"])
 def test_settling_time_refuses_garbled_input(change, message):
-    time, value = change(*decay(50e-3))
+    time, value, final = change(*decay(50e-3), FINAL)
     with pytest.raises(run.BenchError, match=message):
-        run.settling_time(time, value, EVENT)
+        run.settling_time(time, value, EVENT, final)
 
 
-@pytest.mark.parametrize("event", [-1e-6, 195e-6, float("nan")])
+@pytest.mark.parametrize("event", [-1e-6, 105e-6, float("nan")])
 def test_settling_time_refuses_an_event_outside_the_run(event):
     time, value = decay(50e-3)
     with pytest.raises(run.BenchError):
-        run.settling_time(time, value, event)
+        run.settling_time(time, value, event, FINAL)
 
 
 @pytest.mark.parametrize("times, expected", [
-    ({"step": 21e-6, "enable": 17e-6, "power": 45e-6}, ("power", 45e-6)),
-    ({"step": 45e-6, "enable": 17e-6, "power": 21e-6}, ("step", 45e-6)),
-    ({"step": 17e-6, "enable": 45e-6, "power": 21e-6}, ("enable", 45e-6)),
+    ({"step": 21e-6, "enable": 17e-6, "power": 45e-6, "power_dark": 30e-6}, ("power", 45e-6)),
+    ({"step": 45e-6, "enable": 17e-6, "power": 21e-6, "power_dark": 30e-6}, ("step", 45e-6)),
+    ({"step": 17e-6, "enable": 21e-6, "power": 30e-6, "power_dark": 45e-6}, ("power_dark", 45e-6)),
 ])
 def test_slowest_picks_the_largest(times, expected):
     assert run.slowest(times) == expected
@@ -223,7 +274,33 @@ def test_settle_deck_names_its_runs():
     text = (ROOT / "benches" / "settle.sp").read_text()
     for name in run.SETTLE_RUNS:
         assert f"wrdata settle_{name}.txt v(outp) v(outn)" in text
-        assert f'echo "r_{name}_at = $&{name}_at"' in text
+        for value in ("at", "ipd"):
+            assert f'echo "r_{name}_{value} = $&{name}_{value}"' in text
+        assert f'echo "r_{name}_final = $&final"' in text
+        assert f'echo "r_{name}_final_ipd = $&photocurrent"' in text
+
+
+def test_settle_deck_covers_the_range_ends_and_the_dark():
+    text = (ROOT / "benches" / "settle.sp").read_text()
+    for current in ("0", "-40e-6", "90e-6"):
+        assert re.search(rf"(?m)^alter ipd dc = {re.escape(current)}\nop$", text), current
+        assert re.search(rf"(?m)^let lit\[1\] = {re.escape(current)}$", text), current
+
+
+def test_settle_runs_reach_the_row_limit():
+    # Each run must last the row's limit after its event and the tail that shows the output at rest
+    limit = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "piarxtia.toml").read_text())["spec"]
+                 if row["name"] == "settle") * 1e-6
+    text = (ROOT / "benches" / "settle.sp").read_text()
+    events = {"step": float(deck_line("settle", r"^let step\[2\] = (\S+)$").group(1)),
+              "enable": float(deck_line("settle", r"^let rise\[2\] = (\S+)$").group(1))}
+    stops = dict((name, run.spice_number(stop)) for stop, name in
+                 re.findall(r"(?m)^tran 100n (\S+) 0 200n\nwrdata settle_(\w+)\.txt v\(outp\) v\(outn\)$", text))
+    assert set(stops) == set(run.SETTLE_RUNS)
+    for name, stop in stops.items():
+        event = events.get(name, 0.0)
+        print(f"{name}: event {event * 1e6:g} us, run to {stop * 1e6:g} us")
+        assert stop >= event + limit + run.SETTLE_TAIL - 1e-12
 
 
 # Operating-point margins
@@ -252,3 +329,56 @@ def test_worst_fingers_leaves_out_what_it_does_not_find():
     devices = {"xdcoc.x1": finger(0.4, 0.25)}
     nets = {"xdcoc.x1": ("xdcoc", "y", {"nv", "nvs"})}
     assert run.worst_fingers(devices, nets, run.DCOC_DEVICES).keys() == {"xdcoc.xmnv"}
+
+
+# Offset loop's devices and the loop bench's deck
+
+DCOC_SWITCHES = {"xmep", "xmen", "xmsh", "xmhn", "xmhp", "xmhr", "xmrp", "xmrn"}
+
+
+def dcoc_instances():
+    """{instance: (gate net, channel nets)} of every MOS in the schematic dcoc."""
+    found = {}
+    for fields in run.read_subcircuits([ROOT / "ip" / "dcoc.spice"])["dcoc"]:
+        words = [field for field in fields[1:] if "=" not in field]
+        if re.fullmatch(r"sky130_fd_pr__[np]fet\w*", words[-1]):
+            found[fields[0]] = (words[1], {words[0], words[2]})
+    return found
+
+
+def test_dcoc_devices_cover_every_loop_device():
+    # Every MOS of dcoc is either a device that the op bench checks, a switch, or the start-up source that carries
+    # no current once the hold has let go
+    instances = dcoc_instances()
+    checked = {name for name, (gate, channel) in instances.items()
+               if any(("xdcoc", gate, channel) == signature for signature in run.DCOC_DEVICES.values())}
+    others = set(instances) - checked - DCOC_SWITCHES - {"xmpr"}
+    print(f"{len(checked)} checked, {len(instances) - len(checked)} left out")
+    assert not others
+    assert DCOC_SWITCHES | {"xmpr"} <= set(instances)
+    for role in run.DCOC_DEVICES:
+        assert any(name.startswith(role.split(".")[1]) for name in checked), role
+
+
+def test_dcoc_devices_have_distinct_signatures():
+    signatures = list(run.DCOC_DEVICES.values())
+    assert len(signatures) == len({(cell, gate, frozenset(channel)) for cell, gate, channel in signatures})
+
+
+def test_op_checks_the_ends_of_the_range():
+    assert min(run.DCOC_CURRENTS.values()) == -40e-6 and max(run.DCOC_CURRENTS.values()) == 90e-6
+    assert {0.0, run.LOADED_IAVG} <= set(run.DCOC_CURRENTS.values())
+
+
+def test_dcoc_deck_runs_ac_at_each_current():
+    spec = importlib.util.spec_from_file_location("bench_dcoc", ROOT / "benches" / "dcoc.py")
+    dcoc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(dcoc)
+    text = (ROOT / "benches" / "dcoc.sp").read_text()
+    runs = re.findall(r"(?m)^alter ipd dc = (\S+)\nac dec 20 100 10e6\nlet tz = db\(v\(outp\) - v\(outn\)\)\n"
+                      r"wrdata dcoc_ac_(\w+)\.txt tz$", text)
+    found = {tag: run.spice_number(current) for current, tag in runs}
+    print(f"AC runs: {found}")
+    assert found == dcoc.AC_CURRENTS
+    assert min(found.values()) == -40e-6 and max(found.values()) == 90e-6
+

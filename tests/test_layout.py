@@ -433,6 +433,18 @@ def test_generator_reads_every_device_table():
         generator.show_currents("r_vin = 0.4\n")
 
 
+@pytest.mark.parametrize("text, expected", [(".param code=7\n.param iavg=0\n", 0.0),
+                                             (".param iavg=-4e-05\n", -40e-6), (".param iavg=50u\n", 50e-6)])
+def test_generator_reads_the_photocurrent(text, expected):
+    assert generator.deck_photocurrent(text) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("text", ["", ".param iavg=0\n.param iavg=9e-05\n", ".param iavg=x\n"])
+def test_generator_refuses_an_unclear_photocurrent(text):
+    with pytest.raises((generator.CurrentError, generator.run.BenchError)):
+        generator.deck_photocurrent(text)
+
+
 def test_generator_splits_the_branch_currents():
     # Two CG fingers a side, the bit-3 switches on, and a loop that puts 30 uA into srep
     devices = {"xfe.x1": ("xfe", "sky130_fd_pr__nfet_01v8", ["vcg", "vg", "in", "vss"]),

@@ -44,6 +44,13 @@ def deck_code(text):
     return int(found[0])
 
 
+def deck_photocurrent(text):
+    found = re.findall(r"(?m)^\.param iavg=(\S+)\s*$", text)
+    if len(found) != 1:
+        raise CurrentError(f"the deck sets the photocurrent {len(found)} times")
+    return run.spice_number(found[0])
+
+
 def mos_devices(netlist):
     """{device as `show` names it: (cell, model, nets)} for every MOS under the top level."""
     devices = {}
@@ -107,10 +114,16 @@ def read_run(folder):
     devices = mos_devices(netlists[0])
     found = {}
     for deck in sorted(here.glob("op_*.sp")):
+        # The op bench also checks the offset loop with light, which this table leaves out
+        text = deck.read_text()
+        if deck_photocurrent(text) != 0:
+            continue
         log = deck.with_suffix(".log")
         if not log.is_file():
             raise CurrentError(f"{log} is missing")
-        code = deck_code(deck.read_text())
+        code = deck_code(text)
+        if code in found:
+            raise CurrentError(f"{here}: two operating points in the dark at code {code}")
         found[code] = branch_currents(show_currents(log.read_text()), devices)
     if not found:
         raise CurrentError(f"{here}: no operating point")

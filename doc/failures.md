@@ -113,3 +113,28 @@ In the DC-coupled mode the integrator node is held on the injection reference th
 ## The swapped-sense fault first crashed the bench
 
 With the sense inputs swapped the transimpedance has no low corner, and the loop bench's ngspice measure of the corner failed before the residual was printed, so the fault would have counted as a crash. The bench now runs the transient first and reads the corner in Python from the AC curve (piarxtia/loop.py), and a missing corner leaves only that row without a figure. The fault then reads 74 to 250 mV at tt.
+
+## The injection's transconductance collapsed at the low end of its range
+
+With a 50 uA fixed sink and a five-times mirror, the V-to-I device XMNV carried 2 uA at -40 uA of net injection, in weak inversion, where its 1/gm of about 25 kOhm when hot swamped the 7.5 kOhm degeneration. The loop's corner there fell to 5.8 kHz at ss_hot and 6.3 kHz at ff_rhigh_hot_lv, under the 10 kHz floor, while the rows read it only at 0 and 50 uA (scratch AC runs at -40 uA of input current). The sink is now ten copies of the 10 uA reference and the mirror multiplies by ten, so XMNV runs from 6 to 19 uA over the whole range, in moderate inversion, with 10 kOhm of degeneration. At each corner the corner now changes by about 1.35 times from -40 to +90 uA, where it changed by 2.7 times. A steering pair with a fixed tail was weighed by hand and not built. Because the range is asymmetric, its tail must carry 13 uA of swing plus the low end of each side, so with the held point at the pair's balance its sink grows to 150 uA and the loop would draw about 0.24 mA at 50 uA, over its 0.2 mA budget, while the starved side's 1/gm still sets the low end.
+
+## The cascode bias left the load mirror or XMC2 without room
+
+The load mirror's cascodes took their gate from a long, narrow diode (XMB), which set their sources a fixed multiple of kT/q above ground, 0.13 V at ff_cold and 0.23 V when hot. At ff_cold the mirror then kept 0.079 V past V_dsat, and when hot XMC2 kept 0.046 V at -40 uA, where y is lowest. A resistor in series with the injection reference, with the cascode gates at its top, moved with the resistor corner and left XMC1 0.074 V at ff_rhigh_hot_lv (scratch runs). The cascodes are now lvt, 8 um wide, with their gates on the injection reference idc. Since y's lowest level is a copy of that reference at a lower current, the room under y follows it over the process, supply and resistor corners, and the mirror, both cascodes and XMC2 keep at least 0.13 V at every corner and current. XMB and its source XMPC were removed.
+
+## Cutting the sense tail did not cure the peaking
+
+With the larger injection transconductance the corner reached 55 kHz at ff_cold and the high-pass peaked 0.74 dB at ss_rlow_hot_lv. Cutting the sense tail from 0.42 to 0.29 uA brought the corner back into its window, but the peaking stayed at 0.69 dB, because the load mirror's pole, set by its current and its 600 um2 of gate, moved down with the tail. The integrator grew to 9.8 pF, inside the 10 pF budget, which lowers the corner alone, and the peaking fell to 0.55 dB.
+
+## The ten-times mirror doubled the held injection's error
+
+In the DC-coupled mode the injection is held on ten copies of the reference, and XMNV, XMPI and XMNS see drain voltages 0.3 to 0.8 V away from their references'. With the earlier 4 um pfet mirror, the ten-times copies took the held output offset from -2.5 to -4.0 mV at tt and from -4.3 to -6.7 mV at ff_cold. The pfet mirror is now 6 um long at 12 um, which also brings XMNV's drain nearer its reference's, and the held offset is -2.6 mV at tt and -5.0 mV at ff_cold. An 8 um mirror of the same area halved it again, but its V_SG left XMNV in triode at +90 uA when hot (scratch runs).
+
+## Power-up started the integrator from zero
+
+The integrator's capacitor starts at 0 V, below XMNV's threshold, so at power-up the loop began with no injection, and only the output's small error drove y up to its level. The review measured 76.7 us at ss_hot in the dark and 135.8 us with -40 uA. With the new injection alone it still took 72 us in the dark and 85 us at -40 uA at ss_hot (scratch runs). A start-up hold now ties y to the injection reference through XMHR until one finger of the sense bias has charged 1 pF to an inverter's threshold, 4.9 to 6.6 us after the supply starts, so the loop begins at its held value and is left only the part's own offset and the light to integrate.
+
+## The residual over mismatch came close to its 3 mV row
+
+With the repaired loop but the old sense pair and load mirror, the ten mismatch samples at tt gave a residual of 0.37 mV mean and 0.89 mV sigma at 50 uA, so mean plus 3 sigma read 3.04 mV against the 3 mV row. The sizes that set the mismatch had not changed. Stepping each device's threshold in the receiver mode gives 0.72 mV sigma for the old and the repaired loop alike, from the sense pair (0.53 mV) and the load mirror (0.50 mV), and inserting one unconnected device ahead of the pair moved a sample's residual from -0.64 to +0.38 mV, so the samples had only been drawn onto the devices in another order. Ten samples estimate sigma within about 25 %, which left the row about one time in seven to fail by chance. The pair now has twelve fingers a side (1056 um2) and the mirror 20 um long fingers (200 um2 a side), which gives 0.59 mV sigma by the same steps. Their larger gates lowered the sense network's and the mirror's poles and raised the peaking to 0.73 dB at ss_rlow_hot_lv, so the integrator's zero moved down to about 180 kHz (90 kOhm) and the sense tail from 2/14 to 2/15 of the bias current at ibt to keep the corner, and the peaking is under 0.6 dB again.
+

@@ -13,7 +13,7 @@ XRSN2 sn gn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ matched to XRSP2
 XMSH gp enb gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ joins the pair's gates in the DC-coupled mode, so the open-loop sense amplifier stays linear and its diode side never starves
 
 * sense amplifier bias from the 2.5 uA that bias sinks at ibt
-XMPB ibt ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 $ lvt, since the pfet_01v8 needs 1.2 V of V_SG at ss_cold
+XMPB ibt ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 $ lvt, since the pfet_01v8 needs 1.2 V of V_SG at ss_cold
 XMPT tail ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 0.3 uA tail, puts the loop's corner at 12.5 to 41 kHz over the corners and the injection range
 
 * sense pair, twelve fingers a side, n-well on vdd
@@ -73,7 +73,7 @@ XMHN y enb idc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XMHP y dcoc_en idc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, since y sits near 0.6 V
 
 * start-up hold, the integrator on the reference until the sense bias has charged XCR
-XMPR rdy ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of XMPB, 0.14 uA, carries no current once rdy is up
+XMPR rdy ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of XMPB, 0.15 uA, carries no current once rdy is up
 XCR rdy vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF, releases the integrator 4.9 to 6.6 us after the supply starts, once the bias is up
 XMRP rst rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to limit the crossing current while rdy rises slowly
 XMRN rst rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -134,9 +134,9 @@ XMND1 is meant to sink an eighth of XMR1's 20 uA into ibt. In the schematic it i
 
 Split in two on the 5 nm grid, XRREF's 99.364 um came out as segments of 49.68 and 49.685 um. The odd length puts the body's half-length off the grid, so its two ends rounded in opposite directions, and the lower head's contact region reached 2.155 um past the body against the 2.16 um of licon.1c in Magic's rules. layout/reffilter.py now rounds each segment to 0.01 um, so the resistor is drawn 99.36 um long, 0.004 % short, which LVS accepts.
 
-## The reference filter's corner is under 300 kHz at the slow corners
+## The reference filter's corner was under 300 kHz at the slow corners
 
-The filter was sized at 100 kOhm and 5 pF for 320 kHz at tt. The row on the drawn filter asks for at least 300 kHz at every corner, six times the loop's 50 kHz budget. The high resistor corner at 125 C raises XRREF by about 20 % and the high capacitor corner adds about 8 %, so the schematic reads 237 kHz at ss_hot and 259 kHz at ss_cold (`signoff sim signoff/reffilter.toml corner --schematic`). The drawn filter adds the second segment's head (about 1 kOhm) and 212 fF that Magic extracts between vref and vdd, the met4-over-met3 overlap across the 5 pF capacitor's area, on top of the capacitor's own model. It reads 294 kHz at tt, 226 kHz at ss_hot, 247 kHz at ss_cold and 385 kHz at ff_cold in `signoff run signoff/reffilter.toml`. The loop's own corner stays at least 10.9 times below the filter's at every corner, and the loop's figures at tt hold with the drawn filter (corner 18.7 kHz, peaking 0.39 dB in `signoff sim signoff/piarxtia.toml dcoc --corner tt`), but the row takes the budget and stays pending. Meeting it needs about 25 % less R C, for example 75 kOhm, which puts ff_cold near 510 kHz, inside the row's 1 MHz. The 62 kOhm zero in the integrator sits on the filter's pole and would move with it.
+The filter was sized at 100 kOhm and 5 pF for 320 kHz at tt. The row on the drawn filter asks for at least 300 kHz at every corner, six times the loop's 50 kHz budget. The high resistor corner at 125 C raises XRREF by about 20 % and the high capacitor corner adds about 8 %, so the schematic reads 237 kHz at ss_hot and 259 kHz at ss_cold (`signoff sim signoff/reffilter.toml corner --schematic`). The drawn filter adds the second segment's head (about 1 kOhm) and 212 fF that Magic extracts between vref and vdd, the met4-over-met3 overlap across the 5 pF capacitor's area, on top of the capacitor's own model. It reads 294 kHz at tt, 226 kHz at ss_hot, 247 kHz at ss_cold and 385 kHz at ff_cold in `signoff run signoff/reffilter.toml`. The loop's own corner stays at least 10.9 times below the filter's at every corner, and the loop's figures at tt hold with the drawn filter (corner 18.7 kHz, peaking 0.39 dB in `signoff sim signoff/piarxtia.toml dcoc --corner tt`), but the row takes the budget. XRREF is now 68 kOhm, which puts the drawn filter at 430 kHz at tt, 331 kHz at ss_hot, 361 kHz at ss_cold and 562 kHz at ff_cold (`signoff run signoff/reffilter.toml`). The repaired loop's zero, 90 kOhm on the 9.8 pF integrator near 180 kHz, sits under the filter's pole and does not need to follow it.
 
 ## The injection's transconductance collapsed at the low end of its range
 

@@ -51,7 +51,7 @@ def low_corners(folder):
 def bench_dcoc(corner):
     code = bench_code(corner)
     currents = ", ".join(f"{current * 1e6:g}" for current in AC_CURRENTS.values())
-    log(f"offset loop at {corner.iavg * 1e6:g} uA: residual 198 us after dcoc_en rises, low corner from AC at "
+    log(f"offset loop at {corner.iavg * 1e6:g} uA: residual 108 us after dcoc_en rises, low corner from AC at "
         f"{currents} uA, residual at -40 and +90 uA of input current")
     values, _ = corner.run_deck(DECKS / "dcoc.sp", code, "dcoc")
     names = ["held_mv", "offset_signed_mv", "drift_mv", "range_low_mv", "range_high_mv", "done"]

@@ -21,11 +21,11 @@ let enable[3] = 0
 let enable[4] = 2.1e-6
 let enable[5] = high
 alter @ven[pwl] = enable
-tran 50n 200u 0 200n
+tran 50n 110u 0 200n
 let vd = v(outp) - v(outn)
 meas tran held find vd at=1.9e-6
-meas tran earlier avg vd from=170e-6 to=180e-6
-meas tran final avg vd from=190e-6 to=200e-6
+meas tran earlier avg vd from=90e-6 to=100e-6
+meas tran final avg vd from=100e-6 to=110e-6
 let held_mv = held * 1e3
 let offset_signed_mv = final * 1e3
 let drift_mv = (final - earlier) * 1e3

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := trim eye bw zin noise op supply power model dcoc cid settle
 JOBS ?= $(shell nproc)
 # Drawn leaves, one script each in layout/
-LEAVES := frontend postamp bias buffer reffilter
+LEAVES := frontend postamp bias buffer reffilter dcoc
 
 .PHONY: setup typical test unit signoff pending gmid sizing plots corners clean
 

@@ -79,12 +79,4 @@ XMRP rst rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 XMRN rst rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHR y rst idc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMHN
 
-* wire loads, estimated, drop when drawn
-CWOP outp vss 2f
-CWON outn vss 2f
-CWGP gp vss 5f
-CWGN gn vss 5f
-CWNA na vss 5f
-CWY y vss 5f
-CWSREP srep vss 10f
 .ends dcoc

@@ -339,7 +339,7 @@ def test_eye_deck_runs_the_receiver_mode(tmp_path):
 
 SHORTENED = ("model tt: code=8, tz_error_db=0.10466 and 2 more\n"
              "row model, met on the schematic: 0.104656 dB (at most 0.5) at tt\n"
-             "Not a sign-off. Schematic of dcoc; runs in build/x/spec\n")
+             "Not a sign-off. Configured netlists; runs in build/x/spec\n")
 
 
 def command_log(folder, values):

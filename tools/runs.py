@@ -12,8 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/piarxtia.toml"
 TYPICAL = "tt"
-# signoff names the leaves it simulates from their schematics; the others come from their layouts
-SCHEMATIC_LEAVES = "Schematic of dcoc"
+# signoff names the netlists it simulates; with every leaf drawn, each comes from the layout that the
+# configuration gives it
+NETLISTS = "Configured netlists"
 
 
 class RunError(RuntimeError):
@@ -76,8 +77,8 @@ def figures(output, bench, corner, at=None, folder=None):
     signoff shortens a long line to its first figures and "and N more". Every figure is then taken from
     command.log in folder, the run's own folder, which must hold the printed ones and exactly N more.
     """
-    if SCHEMATIC_LEAVES not in output:
-        raise RunError(f"{bench} at {corner}: signoff did not report '{SCHEMATIC_LEAVES}'")
+    if NETLISTS not in output:
+        raise RunError(f"{bench} at {corner}: signoff did not report '{NETLISTS}'")
     point = rf" {re.escape(at)}" if at else r"(?: \S+=\S+)*"
     lines = re.findall(rf"(?m)^{bench} {corner}{point}: (.+)$", output)
     if len(lines) != 1:

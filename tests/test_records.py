@@ -338,7 +338,7 @@ def test_eye_deck_runs_the_receiver_mode(tmp_path):
 # Figures of a signoff line that signoff shortened
 
 SHORTENED = ("model tt: code=8, tz_error_db=0.10466 and 2 more\n"
-             "row model, met on the schematic: 0.104656 dB (at most 0.5) at tt\n"
+             "row model, met: 0.104656 dB (at most 0.5) at tt\n"
              "Not a sign-off. Configured netlists; runs in build/x/spec\n")
 
 

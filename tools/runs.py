@@ -59,8 +59,8 @@ def simulate(folder, bench, corner, tag, *options, env=None):
     # Keep the output beside the run folder, which signoff empties on each run
     (folder / f"{tag}.log").write_text(output)
     # signoff sim exits 1 when a row misses its limit, and the plots still hold then
-    rows = re.findall(r"(?m)^row \w+, (\w+) .*$", output)
-    missed = re.findall(r"(?m)^row \w+, missed .*$", output)
+    rows = re.findall(r"(?m)^row \w+, (met|missed|measured|not measured)(?: on the schematic)?: .*$", output)
+    missed = re.findall(r"(?m)^row \w+, missed(?: on the schematic)?: .*$", output)
     judged = rows and all(status in ("met", "missed") for status in rows)
     if result.returncode != 0 and not (result.returncode == 1 and missed and judged):
         raise RunError(f"{bench} at {corner} failed (exit {result.returncode}); see {folder / tag}.log")

@@ -5,7 +5,7 @@ from geometry import (ROOT, cap_mim, expect, folded_lengths, matched, mos_row, m
                       res_high_po, res_implants, sized_stack, snap, tap_strip, tie_dummy_gate, via_stack, write_cell)
 
 # Sizing currents in mA: the largest that the op bench gives at any corner, code and input current
-# (tests/cases/layout_currents.txt), plus 10 %
+# (tests/cases/layout_currents.txt), plus 10 %, rounded up
 SIZING = {
     "vdd": 0.25,
     "vss": 0.15,

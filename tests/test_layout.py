@@ -1,5 +1,6 @@
 """Current, latch-up and matching checks on the drawn core"""
 
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -18,6 +19,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import geometry  # noqa: E402
 import currents as generator  # noqa: E402
 import bias as bias_script  # noqa: E402
+
+# Load the layout script by its path, because benches/ holds a dcoc.py too
+script_spec = importlib.util.spec_from_file_location("layout_dcoc", ROOT / "layout" / "dcoc.py")
+dcoc_script = importlib.util.module_from_spec(script_spec)
+script_spec.loader.exec_module(dcoc_script)
 
 # Average current limits at Tj = 90 C from the kit's sky130_fd_sc_hd__nom.tlef (mA a cut, mA/um).
 # A path may use half of them, since they fall at 125 C.
@@ -41,6 +47,12 @@ PATHS += ["bias_vdd", "bias_vss", "bias_ibias", "bias_gate_stack", "bias_tail", 
 BIAS_BRANCHES = ["bias_ibias", "bias_gate_stack", "bias_tail", "bias_shift", "bias_follower", "bias_loop",
                  "bias_cascode_bias", "bias_sense"]
 PATHS += ["bf_follower1", "bf_follower2", "bf_sink1", "bf_sink2", "bf_vdd", "bf_vss"]
+PATHS += ["dcoc_inject", "dcoc_mirror", "dcoc_sink", "dcoc_reference", "dcoc_vtoi", "dcoc_sense", "dcoc_tail",
+          "dcoc_vdd", "dcoc_vss"]
+# Offset loop branches inside the cell, the largest of which every array off its pins must carry
+DCOC_BRANCHES = ["dcoc_mirror", "dcoc_sink", "dcoc_reference", "dcoc_vtoi", "dcoc_sense", "dcoc_tail"]
+DCOC_PINS = {"srep": "dcoc_inject", "vdd": "dcoc_vdd", "vss": "dcoc_vss", "idc": "dcoc_reference",
+             "ibt": "dcoc_sense"}
 
 # Buffer devices by gate and channel nets, with the current path that each carries
 BUFFER_DEVICES = {
@@ -298,6 +310,15 @@ def resistor_currents(cell, worst):
         elif name == "XRREF":
             # The reference filter feeds only gates
             current = 0.0
+        elif name.startswith(("XRSP", "XRSN")) or name == "XRZ":
+            # The sense resistors feed the pair's gates, and the zero carries the integrator's charge only
+            current = 0.0
+        elif name == "XRNS":
+            current = worst["dcoc_sink"] / units
+        elif name == "XRNR":
+            current = worst["dcoc_reference"]
+        elif name == "XRNV":
+            current = worst["dcoc_vtoi"]
         else:
             raise ValueError(f"{cell}: no current path for {name}")
 
@@ -305,6 +326,8 @@ def resistor_currents(cell, worst):
         lengths = [device["l"]]
         if cell == "bias" and name in bias_script.FOLDS:
             lengths = geometry.folded_lengths(device["l"], bias_script.FOLDS[name], bias_script.FOLD_STEP)
+        if cell == "dcoc" and name == "XRZ":
+            lengths = geometry.folded_lengths(device["l"], dcoc_script.ZERO_SEGMENTS, dcoc_script.FOLD_STEP)
         for length in lengths:
             key = (round(device["w"], 3), round(length, 3))
             currents[key] = max(currents.get(key, 0.0), current)
@@ -505,6 +528,11 @@ def reffilter():
     return load("reffilter")
 
 
+@pytest.fixture(scope="module")
+def dcoc():
+    return load("dcoc")
+
+
 # The current table and its reader
 
 def test_table_names_its_run():
@@ -666,7 +694,7 @@ def test_head_check_catches_a_single_via(tmp_path):
 
 # The drawn cells
 
-@pytest.mark.parametrize("cell, least", [("frontend", 28), ("postamp", 4), ("bias", 20)])
+@pytest.mark.parametrize("cell, least", [("frontend", 28), ("postamp", 4), ("bias", 20), ("dcoc", 12)])
 def test_resistor_heads_carry_their_current(cell, least, currents, request):
     layout = request.getfixturevalue(cell)
     failures, checked = head_failures(layout, resistor_currents(cell, currents))
@@ -707,6 +735,7 @@ def test_s1_and_s2_carry_the_tail_current(postamp, currents):
     ("postamp", {"vss": "pa_vss", "vdd": "pa_vdd"}),
     ("bias", {"vss": "bias_vss", "vdd": "bias_vdd"}),
     ("buffer", {"vss": "bf_vss", "vdd": "bf_vdd"}),
+    ("dcoc", {"vss": "dcoc_vss", "vdd": "dcoc_vdd", "srep": "dcoc_inject"}),
 ])
 def test_supply_and_signal_straps(cell, pins, currents, request):
     layout = request.getfixturevalue(cell)
@@ -725,7 +754,7 @@ def test_postamp_output_tracks(postamp, currents):
         assert long > 5 and short >= width_for("met2", currents[path])
 
 
-@pytest.mark.parametrize("cell", ["frontend", "postamp", "bias", "buffer"])
+@pytest.mark.parametrize("cell", ["frontend", "postamp", "bias", "buffer", "dcoc"])
 def test_ptaps_near_every_nfet(cell, request):
     layout = request.getfixturevalue(cell)
     diffs = nfet_diffusions(layout)
@@ -1032,3 +1061,163 @@ def test_reffilter_resistor_and_plates(reffilter):
     for plate in reffilter.boxes["capm"]:
         for layer in ("diff", "poly", "met1", "met2"):
             assert not overlaps(reffilter.boxes[layer], plate), f"a MIM covers {layer}"
+
+
+# The offset loop
+
+def dcoc_finger_current(finger, currents):
+    """Current of one working finger of the offset loop in mA, from its size: the nv mirror's fingers carry a
+    tenth of the injection, the injection array's the V-to-I device's eighth, and the rest the sense bias."""
+    x0, y0, x1, y1 = finger["box"]
+    size = (round(y1 - y0, 3), round(x1 - x0, 3))
+    if finger["kind"] == "pfet" and size == (12.0, 6.0):
+        return max(currents["dcoc_inject"] / 10, currents["dcoc_mirror"])
+    if finger["kind"] == "nfet" and size == (4.0, 2.0):
+        return max(currents["dcoc_sink"] / 80, currents["dcoc_reference"] / 8, currents["dcoc_vtoi"] / 8)
+    return currents["dcoc_sense"]
+
+
+def dcoc_columns(layout, currents):
+    """{met1 shape of a source or drain column: (current in mA, li box)} for every working finger's columns.
+
+    A column that reaches a tap strip in met1 shares its shape with the strip, and is left to the strip's arrays.
+    """
+    below, above = layout.links["mcon"]
+    columns = {}
+    for finger in layout.fingers():
+        if shorted(finger):
+            continue
+        x0, y0, x1, y1 = finger["box"]
+        for x in (x0 - 0.165, x1 + 0.165):
+            node = layout.shape_at("li", (x, (y0 + y1) / 2))
+            shapes = set(above[below == node[1]].tolist())
+            if len(shapes) != 1:
+                raise ValueError(f"a dcoc column at x {x:.2f} reaches {len(shapes)} met1 shapes")
+            shape = shapes.pop()
+            (left, bottom), (right, top) = layout.shapes["li"][node[1]].bounding_box()
+            current, box = columns.get(shape, (0.0, (left, bottom, right, top)))
+            columns[shape] = (current + dcoc_finger_current(finger, currents), box)
+    return columns
+
+
+def test_dcoc_cut_arrays_carry_their_current(dcoc, currents):
+    # A column's arrays carry its own fingers; every other array on a pin's net carries the pin's whole current,
+    # and every array on an inner net the largest branch
+    columns = dcoc_columns(dcoc, currents)
+    strips = {shape for shape, (_, box) in columns.items()
+              if len(dcoc.rects_in("met1", ("met1", shape))) > 40}
+    branch = max(currents[name] for name in DCOC_BRANCHES)
+    failures, checked = [], {}
+    for cut in ("via", "via2", "via3"):
+        for net, count, box in cut_groups(dcoc, cut):
+            lower = dcoc.links[cut][0][inside(dcoc.boxes[cut], box)]
+            name = dcoc.net_name(net)
+            if cut == "via" and len(set(lower.tolist())) == 1 and lower[0] in columns and lower[0] not in strips:
+                current = columns[lower[0]][0]
+            else:
+                current = currents[DCOC_PINS[name]] if name in DCOC_PINS else branch
+            checked[cut] = checked.get(cut, 0) + 1
+            if count < cuts_for(cut, current):
+                failures.append(f"{count} {cut} at ({box[0]:.2f}, {box[1]:.2f}) on {name or 'an inner net'} "
+                                f"for {current:.3f} mA")
+    for shape, (current, (x0, y0, x1, y1)) in columns.items():
+        mcons = dcoc.count("mcon", (x0, y0, x1, y1))
+        if mcons < cuts_for("mcon", current):
+            failures.append(f"column at x {x0:.2f}: {mcons} mcon for {current:.3f} mA")
+    log(f"dcoc: {checked} cut arrays and {len(columns)} columns checked, {branch:.3f} mA on inner nets, "
+        f"{currents['dcoc_inject']:.3f} mA on srep")
+    assert checked.get("via", 0) > 300 and checked.get("via2", 0) > 50
+    assert not failures, "\n".join(failures)
+
+
+def test_dcoc_srep_tracks_carry_the_injection(dcoc, currents):
+    # Every met2 track that lands on the srep line is wide enough for the whole injection
+    layer, origin = dcoc.pins["srep"]
+    line = dcoc.shape_at(layer, origin)
+    lower, upper = dcoc.links["via2"]
+    tracks = set(lower[(upper == line[1]) & (lower >= 0)].tolist())
+    current = currents["dcoc_inject"]
+    for shape in tracks:
+        narrow = min(min(x1 - x0, y1 - y0) for x0, y0, x1, y1 in dcoc.rects_in("met2", ("met2", shape)))
+        assert narrow >= width_for("met2", current), f"an srep track is {narrow:.2f} um wide for {current:.3f} mA"
+    log(f"dcoc srep: {len(tracks)} tracks on the line, for {current:.3f} mA")
+    assert len(tracks) == len(dcoc_script.ARRAY) + 1, "srep leaves the array's rows and the nv mirror on a track each"
+
+
+def gate_groups(layout, fingers):
+    """Working fingers grouped by their gate net."""
+    groups = {}
+    for finger in fingers:
+        if not shorted(finger):
+            groups.setdefault(finger["gate"], []).append(finger)
+    return list(groups.values())
+
+
+def centre_of(fingers):
+    return (float(np.mean([centre(finger["box"])[0] for finger in fingers])),
+            float(np.mean([centre(finger["box"])[1] for finger in fingers])))
+
+
+def sized(layout, kind, w, l):
+    return [finger for finger in layout.fingers() if finger["kind"] == kind
+            and abs(finger["box"][3] - finger["box"][1] - w) < 1e-3 and abs(finger["box"][2] - finger["box"][0] - l) < 1e-3]
+
+
+def test_dcoc_sense_pair_in_common_centroid(dcoc):
+    w, l, _ = schematic_size("dcoc", "XMS1A")
+    fingers = sized(dcoc, "pfet", w, l)
+    groups = gate_groups(dcoc, fingers)
+    assert sorted(len(group) for group in groups) == [12, 12], "the pair is not two gates of twelve fingers"
+    (xa, ya), (xb, yb) = (centre_of(group) for group in groups)
+    ends = [sum(finger["end"] for finger in group) for group in groups]
+    dummies = sum(shorted(finger) for finger in fingers)
+    log(f"dcoc pair: centroids ({xa:.3f}, {ya:.3f}) and ({xb:.3f}, {yb:.3f}), {dummies} dummies")
+    assert xa == pytest.approx(xb, abs=0.01) and ya == pytest.approx(yb, abs=0.01)
+    assert ends[0] == ends[1] and dummies >= 2 * len(dcoc_script.PAIR_ROWS)
+
+
+def test_dcoc_load_mirror_in_common_centroid(dcoc):
+    w, l, _ = schematic_size("dcoc", "XML1A")
+    fingers = sized(dcoc, "nfet", w, l)
+    groups = {}
+    for finger in fingers:
+        if shorted(finger):
+            continue
+        drains = [net for net in finger["channel"] if dcoc.net_name(net) != "vss"]
+        assert len(drains) == 1, "a load finger has no source on vss"
+        groups.setdefault(drains[0], []).append(finger)
+    assert sorted(len(group) for group in groups.values()) == [2, 2]
+    (xa, ya), (xb, yb) = (centre_of(group) for group in groups.values())
+    log(f"dcoc load mirror: centroids ({xa:.3f}, {ya:.3f}) and ({xb:.3f}, {yb:.3f})")
+    assert xa == pytest.approx(xb, abs=0.01) and ya == pytest.approx(yb, abs=0.01)
+    assert sum(shorted(finger) for finger in fingers) >= 2
+
+
+def test_dcoc_injection_array(dcoc):
+    # XMNR, XMNS and XMNV share one finger geometry and one pitch, with a common centroid
+    w, l, _ = schematic_size("dcoc", "XMNR")
+    fingers = sized(dcoc, "nfet", w, l)
+    working = [finger for finger in fingers if not shorted(finger)]
+    sink = [f for f in working if dcoc.net_name(f["gate"]) == "idc"
+            and "srep" in [dcoc.net_name(net) for net in f["channel"]]]
+    reference = [f for f in working if dcoc.net_name(f["gate"]) == "idc" and f["gate"] in f["channel"]]
+    vtoi = [f for f in working if dcoc.net_name(f["gate"]) != "idc"]
+    assert (len(sink), len(reference), len(vtoi)) == (80, 8, 8)
+    assert all(is_lvt(dcoc, finger) for finger in fingers)
+    centres = {name: centre_of(group) for name, group in (("XMNS", sink), ("XMNR", reference), ("XMNV", vtoi))}
+    log("dcoc injection: " + ", ".join(f"{name} at ({x:.3f}, {y:.3f})" for name, (x, y) in centres.items()))
+    for x, y in centres.values():
+        assert x == pytest.approx(centres["XMNS"][0], abs=0.01) and y == pytest.approx(centres["XMNS"][1], abs=0.01)
+    for row in diffusion_rows(fingers).values():
+        xs = sorted(finger["box"][0] for finger in row)
+        assert len(set(np.round(np.diff(xs), 3))) <= 2, "an injection row mixes finger pitches"
+    strips = [(width, length) for width, length, _ in dcoc.resistors() if width == schematic_size("dcoc", "XRNR")[0]]
+    assert len(strips) == len(dcoc_script.DEGENERATION) + 2 and len(set(strips)) == 1
+
+
+def test_dcoc_capacitors_cover_no_device(dcoc):
+    plates = dcoc.boxes["capm"]
+    assert len(plates) == 2
+    for plate in plates:
+        for layer in ("diff", "tap", "poly"):
+            assert not overlaps(dcoc.boxes[layer], plate), f"a MIM covers {layer}"

@@ -1,8 +1,9 @@
 # piarxtia offset loop layout
 import os
 
-from geometry import (ROOT, cap_mim, expect, folded_lengths, matched, mos_row, mos_width, port, read_devices, rect, res_folded,
-                      res_high_po, res_implants, sized_stack, snap, tap_strip, tie_dummy_gate, via_stack, write_cell)
+from geometry import (ROOT, cap_mim, expect, folded_lengths, matched, mos_row, mos_width, port, read_devices, rect,
+                      res_folded, res_high_po, res_implants, sized_stack, snap, tap_strip, tie_dummy_gate, via_stack,
+                      write_cell)
 
 # Sizing currents in mA: the largest that the op bench gives at any corner, code and input current
 # (tests/cases/layout_currents.txt), plus 10 %, rounded up
@@ -70,7 +71,6 @@ class Router:
         self.cell = cell
         self.x = {net: snap(x0 + k * SPINE_PITCH) for k, net in enumerate(nets)}
         self.hits = {net: [] for net in nets}
-        self.tracks = {}
 
     def line(self, net, x):
         self.x[net] = snap(x)
@@ -83,9 +83,7 @@ class Router:
         x0 = min(x0, self.x[net] - SPINE_W / 2)
         x1 = max(x1, self.x[net] + SPINE_W / 2)
         self.hits[net].append((snap(y), height, "met2"))
-        box = rect(self.cell, "met2", x0, y - height / 2, x1, y + height / 2)
-        self.tracks.setdefault(net, []).append(box)
-        return box
+        return rect(self.cell, "met2", x0, y - height / 2, x1, y + height / 2)
 
     def strap(self, net, box):
         """A tap strip's met1 run out to the net's line on the left."""
@@ -107,12 +105,12 @@ class Router:
         return boxes
 
 
-def head_via(cell, head, yc, height=LEVEL_H, top="met2"):
+def head_via(cell, head, yc, height=LEVEL_H):
     """Via stack on a resistor head, widened where the head is too narrow for a cut across it."""
     x0, x1 = head[0], head[2]
     if x1 - x0 < 0.33:
         x0, x1 = middle(head) - 0.165, middle(head) + 0.165
-    return via_stack(cell, x0, yc - height / 2, x1, yc + height / 2, "met1", top)
+    return via_stack(cell, x0, yc - height / 2, x1, yc + height / 2, "met1", "met2")
 
 
 def unit(devices, name, flip=False):
@@ -139,7 +137,7 @@ def band(cell, router, y0, units, xs, levels, gates, strip):
     """Transistor units with their tops level over a tap strip whose top is at y0.
 
     Source and drain columns reach met2 tracks at the band's foot in met1, or the strip where their net is the
-    strip's. Gates rise from pads above the units to gate tracks. Returns the top of the band.
+    strip's. Gates rise from pads above the units to gate tracks. Returns the top of the last gate track.
     """
     level_y = {net: snap(y0 + 0.6 + k * LEVEL_PITCH) for k, net in enumerate(levels)}
     top = snap(y0 + 0.4 + max(max(w for _, w, _, _, _ in units), len(levels) * LEVEL_PITCH + 0.3))
@@ -185,7 +183,7 @@ def band(cell, router, y0, units, xs, levels, gates, strip):
         router.track(net, level_y[net], LEVEL_H, min(found) - 0.13, max(found) + 0.13)
     for net, found in gate_landings.items():
         router.track(net, gate_y[net], GATE_H, min(found) - 0.13, max(found) + 0.13)
-    return snap(max(gate_y.values()) + GATE_H / 2) if gate_y else snap(top + 0.5), x_right
+    return snap(max(gate_y.values()) + GATE_H / 2)
 
 
 def strip_under(cell, router, y0, x0, x1, kind):
@@ -238,14 +236,13 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     # Injection array: two-finger units with their drain in the middle, a dummy unit at each end of a row
     unit_w = injection["XMNR"]["w"]
     unit_l = injection["XMNR"]["l"]
-    lvt = "nfet_01v8_lvt"
+    lvt, plvt = "nfet_01v8_lvt", "pfet_01v8_lvt"
     kinds = {key: injection[name]["nets"][:3] for key, name in (("S", "XMNS"), ("R", "XMNR"), ("V", "XMNV"))}
     array_right = snap(x_rows + (len(ARRAY[0]) + 2) * (mos_width(unit_l, 2) + GAP) - GAP)
     for k, net in enumerate(("ns", "nr", "nvs")):
         router.line(net, array_right + 1.0 + k * SPINE_PITCH)
     y0 = 0.41
     array_levels = ["ns", "srep", "nr", "idc", "nvs", "nv"]
-    array_bottom = y0
     for pattern in ARRAY:
         units = [dummy(lvt, unit_w, unit_l, "vss", 2)]
         for key in pattern:
@@ -255,7 +252,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         xs = place(x_rows, units)
         right = snap(xs[-1] + mos_width(unit_l, 2))
         strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ptap")
-        top, _ = band(cell, router, y0, units, xs, array_levels, ["idc", "y"], "vss")
+        top = band(cell, router, y0, units, xs, array_levels, ["idc", "y"], "vss")
         if right != array_right:
             raise SystemExit("error: the array rows differ in width")
         y0 = snap(top + 0.5 + 0.41)
@@ -273,8 +270,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     y0 = array_top
     band_right = snap(xs[-1] + mos_width(units[-1][2], 1))
     strip_under(cell, router, y0, x_rows - 0.5, band_right + 0.5, "ptap")
-    band_top, _ = band(cell, router, y0, units, xs, ["y", "idc", "na", "nb", "nc", "gp", "gn", "enb", "rst"],
-                       ["idc", "enb", "rst", "dcoc_en", "rdy"], "vss")
+    band_top = band(cell, router, y0, units, xs, ["y", "idc", "na", "nb", "nc", "gp", "gn", "enb", "rst"],
+                    ["idc", "enb", "rst", "dcoc_en", "rdy"], "vss")
 
     # Degeneration strips beside that band, their own heads down to the array's lines, the vss heads at the top
     res = degeneration["XRNR"]
@@ -326,7 +323,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     load_right = snap(xs[-1] + mos_width(load_l, 1))
     strip_under(cell, router, y0, x_rows - 0.5, max(load_right, integrator["bottom"][2]) + 0.5, "ptap")
     rect(cell, "met1", vss_bar[2] - 0.4, vss_bar[1], vss_bar[2], y0 - 0.2)
-    top, _ = band(cell, router, y0, units, xs, ["nb", "nc"], ["na"], "vss")
+    top = band(cell, router, y0, units, xs, ["nb", "nc"], ["na"], "vss")
     right_edge = max(load_right, integrator["bottom"][2]) + 1.0
 
     # The n-well starts here: the injection mirror with XMPM in the middle, then the hold and inverter pfets
@@ -334,10 +331,10 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     y0 = snap(well_y0 + 0.5 + 0.41)
     half = int(inject["XMPI"].get("m", 1)) // 2
     mirror_w, mirror_l = inject["XMPM"]["w"], inject["XMPM"]["l"]
-    units = ([dummy(lvt.replace("nfet", "pfet"), mirror_w, mirror_l, "vdd")]
+    units = ([dummy(plvt, mirror_w, mirror_l, "vdd")]
              + [unit(devices, "XMPI")] * half + [unit(devices, "XMPM")]
              + [unit(devices, "XMPI", flip=True)] * half
-             + [dummy(lvt.replace("nfet", "pfet"), mirror_w, mirror_l, "vdd")])
+             + [dummy(plvt, mirror_w, mirror_l, "vdd")])
     gaps = {len(units) - 1: GROUP_GAP}
     expect(devices, "XMHP", "pfet_01v8_lvt")
     units.append(unit(devices, "XMHP"))
@@ -349,13 +346,12 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     xs = place(x_rows, units, gaps)
     right = snap(xs[-1] + mos_width(units[-1][2], 1))
     strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ntap")
-    top, _ = band(cell, router, y0, units, xs, ["srep", "nv", "y", "idc", "enb", "rst"], ["nv", "dcoc_en", "rdy"],
-                  "vdd")
+    top = band(cell, router, y0, units, xs, ["srep", "nv", "y", "idc", "enb", "rst"], ["nv", "dcoc_en", "rdy"],
+               "vdd")
     right_edge = max(right_edge, right + 1.0)
 
     # Sense bias rows
     bias_w, bias_l = sense_bias["XMPB"]["w"], sense_bias["XMPB"]["l"]
-    plvt = "pfet_01v8_lvt"
     which = {"B": "XMPB", "T": "XMPT", "R": "XMPR"}
     for pattern in SENSE_BIAS_ROWS:
         units = [dummy(plvt, bias_w, bias_l, "vdd")]
@@ -366,7 +362,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         right = snap(xs[-1] + mos_width(bias_l, 1))
         y0 = snap(top + 0.5 + 0.41)
         strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ntap")
-        top, _ = band(cell, router, y0, units, xs, ["ibt", "tail", "rdy"], ["ibt"], "vdd")
+        top = band(cell, router, y0, units, xs, ["ibt", "tail", "rdy"], ["ibt"], "vdd")
         right_edge = max(right_edge, right + 1.0)
 
     # Sense pair rows, each common centroid on its own, alternating which device takes the outer fingers
@@ -381,7 +377,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         right = snap(xs[-1] + mos_width(pair_l, 1))
         y0 = snap(top + 0.5 + 0.41)
         strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ntap")
-        top, _ = band(cell, router, y0, units, xs, ["tail", "na", "y"], ["gp", "gn"], "vdd")
+        top = band(cell, router, y0, units, xs, ["tail", "na", "y"], ["gp", "gn"], "vdd")
         right_edge = max(right_edge, right + 1.0)
     if any(fingers.values()):
         raise SystemExit("error: the pair rows leave fingers out")
@@ -395,13 +391,11 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     s_pitch = snap(sw + 0.6)
     s_x0 = snap(x_rows + 1.0)
     s_rpm = y_top
-    order = [("dummy", long_l), ("XRSP2", long_l), ("XRSP1", sense["XRSP1"]["l"]), ("XRSN1", sense["XRSN1"]["l"]),
-             ("XRSN2", long_l), ("dummy", long_l)]
+    order = [("left", long_l), ("XRSP2", long_l), ("XRSP1", sense["XRSP1"]["l"]), ("XRSN1", sense["XRSN1"]["l"]),
+             ("XRSN2", long_l), ("right", long_l)]
     heads = {}
     for k, (name, length) in enumerate(order):
-        x = snap(s_x0 + k * s_pitch)
-        heads[name if name != "dummy" else f"dummy{k}"] = res_high_po(cell, x, snap(s_rpm + 2.28 + length / 2), sw,
-                                                                      length)
+        heads[name] = res_high_po(cell, snap(s_x0 + k * s_pitch), snap(s_rpm + 2.28 + length / 2), sw, length)
     res_implants(cell, s_x0, snap(s_x0 + (len(order) - 1) * s_pitch), s_rpm, long_l, sw)
     sp, sn = sense["XRSP1"]["nets"][1], sense["XRSN1"]["nets"][1]
     if sense["XRSP2"]["nets"][0] != sp or sense["XRSN2"]["nets"][0] != sn:
@@ -409,7 +403,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     for first, second in (("XRSP2", "XRSP1"), ("XRSN1", "XRSN2")):
         a, b = heads[first][0], heads[second][0]
         rect(cell, "met1", a[0], a[1], b[2], a[3])
-    dummies = [heads["dummy0"], heads[f"dummy{len(order) - 1}"]]
+    dummies = [heads["left"], heads["right"]]
     for lower_head, upper_head in dummies:
         rect(cell, "met1", lower_head[0], lower_head[1], lower_head[2], upper_head[3])
     bottom_band = heads["XRSP1"][0]

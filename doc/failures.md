@@ -162,3 +162,11 @@ The integrator's capacitor starts at 0 V, below XMNV's threshold, so at power-up
 
 With the repaired loop but the old sense pair and load mirror, the ten mismatch samples at tt gave a residual of 0.37 mV mean and 0.89 mV sigma at 50 uA, so mean plus 3 sigma read 3.04 mV against the 3 mV row. The sizes that set the mismatch had not changed. Stepping each device's threshold in the receiver mode gives 0.72 mV sigma for the old and the repaired loop alike, from the sense pair (0.53 mV) and the load mirror (0.50 mV), and inserting one unconnected device ahead of the pair moved a sample's residual from -0.64 to +0.38 mV, so the samples had only been drawn onto the devices in another order. Ten samples estimate sigma within about 25 %, which left the row about one time in seven to fail by chance. The pair now has twelve fingers a side (1056 um2) and the mirror 20 um long fingers (200 um2 a side), which gives 0.59 mV sigma by the same steps. Their larger gates lowered the sense network's and the mirror's poles and raised the peaking to 0.73 dB at ss_rlow_hot_lv, so the integrator's zero moved down to about 180 kHz (90 kOhm) and the sense tail from 2/14 to 2/15 of the bias current at ibt to keep the corner, and the peaking is under 0.6 dB again.
 
+
+## The current table's op runs stopped at the first missed row
+
+tools/runs.py accepts an exit status of 1 from `signoff sim` when every row was judged and one missed, which the op bench does at ss_hot and ss_cold, where the row on the tails at codes 13 to 15 is printed but held only at the low-resistor corners. It found the row lines with a pattern that needed a space after the status word. With leaves still on their schematics signoff printed "met on the schematic:", which has one, and with every leaf drawn it prints "met:". tools/currents.py then stopped at ss_hot with "op at ss_hot failed". The pattern now takes both forms, as tools/crossings.py already did.
+
+## The loop's reach sweep took minutes a corner
+
+The first deck for the loop's own row swept the photocurrent from -150 to +250 uA in 1 uA steps with the loop closed. Under signoff's ngspice set-up every point of that sweep started with gmin stepping, and a corner took 5 to 7 minutes, where the same deck run by hand without that set-up took under 5 s. The deck also read the low end's measure after the second sweep, when its vector belonged to the first sweep's plot, so the figure was not printed. Each end is now found on a coarse sweep (10 and 20 uA steps) and read on a 1 uA sweep about it, and the low end is printed and carried to the margin before the second sweep starts. A corner takes about 1.5 minutes, and the high end at ss_hot reads 125.44 uA against 125.41 uA from a single sweep in 5 uA steps.

@@ -12,8 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/piarxtia.toml"
 TYPICAL = "tt"
-# signoff names the leaves it simulates from their schematics; the others come from their layouts
-SCHEMATIC_LEAVES = "Schematic of dcoc"
+# signoff names the netlists it simulates; with every leaf drawn, each comes from the layout that the
+# configuration gives it
+NETLISTS = "Configured netlists"
 
 
 class RunError(RuntimeError):
@@ -58,8 +59,8 @@ def simulate(folder, bench, corner, tag, *options, env=None):
     # Keep the output beside the run folder, which signoff empties on each run
     (folder / f"{tag}.log").write_text(output)
     # signoff sim exits 1 when a row misses its limit, and the plots still hold then
-    rows = re.findall(r"(?m)^row \w+, (\w+) .*$", output)
-    missed = re.findall(r"(?m)^row \w+, missed .*$", output)
+    rows = re.findall(r"(?m)^row \w+, (met|missed|measured|not measured)(?: on the schematic)?: .*$", output)
+    missed = re.findall(r"(?m)^row \w+, missed(?: on the schematic)?: .*$", output)
     judged = rows and all(status in ("met", "missed") for status in rows)
     if result.returncode != 0 and not (result.returncode == 1 and missed and judged):
         raise RunError(f"{bench} at {corner} failed (exit {result.returncode}); see {folder / tag}.log")
@@ -76,8 +77,8 @@ def figures(output, bench, corner, at=None, folder=None):
     signoff shortens a long line to its first figures and "and N more". Every figure is then taken from
     command.log in folder, the run's own folder, which must hold the printed ones and exactly N more.
     """
-    if SCHEMATIC_LEAVES not in output:
-        raise RunError(f"{bench} at {corner}: signoff did not report '{SCHEMATIC_LEAVES}'")
+    if NETLISTS not in output:
+        raise RunError(f"{bench} at {corner}: signoff did not report '{NETLISTS}'")
     point = rf" {re.escape(at)}" if at else r"(?: \S+=\S+)*"
     lines = re.findall(rf"(?m)^{bench} {corner}{point}: (.+)$", output)
     if len(lines) != 1:

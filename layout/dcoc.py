@@ -64,7 +64,7 @@ def middle(box):
     return snap((box[0] + box[2]) / 2)
 
 
-class Router:
+class Spines:
     """met2 tracks that run to vertical met3 lines, one a net."""
 
     def __init__(self, cell, x0, nets):
@@ -133,7 +133,7 @@ def place(x0, units, gaps=None):
     return xs
 
 
-def band(cell, router, y0, units, xs, levels, gates, strip):
+def band(cell, spines, y0, units, xs, levels, gates, strip):
     """Transistor units with their tops level over a tap strip whose top is at y0.
 
     Source and drain columns reach met2 tracks at the band's foot in met1, or the strip where their net is the
@@ -180,17 +180,17 @@ def band(cell, router, y0, units, xs, levels, gates, strip):
     rect(cell, implant, xs[0] - 0.125, bottom - 0.125, x_right + 0.125, top + 0.125)
 
     for net, found in landings.items():
-        router.track(net, level_y[net], LEVEL_H, min(found) - 0.13, max(found) + 0.13)
+        spines.track(net, level_y[net], LEVEL_H, min(found) - 0.13, max(found) + 0.13)
     for net, found in gate_landings.items():
-        router.track(net, gate_y[net], GATE_H, min(found) - 0.13, max(found) + 0.13)
+        spines.track(net, gate_y[net], GATE_H, min(found) - 0.13, max(found) + 0.13)
     return snap(max(gate_y.values()) + GATE_H / 2)
 
 
-def strip_under(cell, router, y0, x0, x1, kind):
+def strip_under(cell, spines, y0, x0, x1, kind):
     """Tap strip with its top at y0, run out to its supply line."""
     box = tap_strip(cell, x0, y0 - 0.41, x1, y0, kind=kind)
     pad = rect(cell, "met1", x0, y0 - 0.41, x0 + 1.0, y0)
-    router.strap("vss" if kind == "ptap" else "vdd", pad)
+    spines.strap("vss" if kind == "ptap" else "vdd", pad)
     return box
 
 
@@ -230,8 +230,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     matched(sense["XRSP1"], sense["XRSN1"], ("w", "l", "m"))
     matched(sense["XRSP2"], sense["XRSN2"], ("w", "l", "m"))
 
-    router = Router(cell, 0.8, SPINES)
-    x_rows = snap(router.x[SPINES[-1]] + SPINE_W / 2 + 1.2)
+    spines = Spines(cell, 0.8, SPINES)
+    x_rows = snap(spines.x[SPINES[-1]] + SPINE_W / 2 + 1.2)
 
     # Injection array: two-finger units with their drain in the middle, a dummy unit at each end of a row
     unit_w = injection["XMNR"]["w"]
@@ -240,7 +240,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     kinds = {key: injection[name]["nets"][:3] for key, name in (("S", "XMNS"), ("R", "XMNR"), ("V", "XMNV"))}
     array_right = snap(x_rows + (len(ARRAY[0]) + 2) * (mos_width(unit_l, 2) + GAP) - GAP)
     for k, net in enumerate(("ns", "nr", "nvs")):
-        router.line(net, array_right + 1.0 + k * SPINE_PITCH)
+        spines.line(net, array_right + 1.0 + k * SPINE_PITCH)
     y0 = 0.41
     array_levels = ["ns", "srep", "nr", "idc", "nvs", "nv"]
     for pattern in ARRAY:
@@ -251,8 +251,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         units.append(dummy(lvt, unit_w, unit_l, "vss", 2))
         xs = place(x_rows, units)
         right = snap(xs[-1] + mos_width(unit_l, 2))
-        strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ptap")
-        top = band(cell, router, y0, units, xs, array_levels, ["idc", "y"], "vss")
+        strip_under(cell, spines, y0, x_rows - 0.5, right + 0.5, "ptap")
+        top = band(cell, spines, y0, units, xs, array_levels, ["idc", "y"], "vss")
         if right != array_right:
             raise SystemExit("error: the array rows differ in width")
         y0 = snap(top + 0.5 + 0.41)
@@ -269,8 +269,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     xs = place(x_rows, units, {3: GROUP_GAP + 0.5, 5: 0.6, 6: 0.6, 7: 0.6})
     y0 = array_top
     band_right = snap(xs[-1] + mos_width(units[-1][2], 1))
-    strip_under(cell, router, y0, x_rows - 0.5, band_right + 0.5, "ptap")
-    band_top = band(cell, router, y0, units, xs, ["y", "idc", "na", "nb", "nc", "gp", "gn", "enb", "rst"],
+    strip_under(cell, spines, y0, x_rows - 0.5, band_right + 0.5, "ptap")
+    band_top = band(cell, spines, y0, units, xs, ["y", "idc", "na", "nb", "nc", "gp", "gn", "enb", "rst"],
                     ["idc", "enb", "rst", "dcoc_en", "rdy"], "vss")
 
     # Degeneration strips beside that band, their own heads down to the array's lines, the vss heads at the top
@@ -282,7 +282,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     strips = [res_high_po(cell, snap(res_x0 + k * pitch), res_y, res["w"], res["l"])
               for k in range(len(DEGENERATION) + 2)]
     res_implants(cell, res_x0, snap(res_x0 + (len(DEGENERATION) + 1) * pitch), rpm_y, res["l"], res["w"])
-    if snap(strips[-1][0][2]) + 1.0 > router.x["ns"]:
+    if snap(strips[-1][0][2]) + 1.0 > spines.x["ns"]:
         raise SystemExit("error: the degeneration strips reach the array's lines")
     upper = [heads[1] for heads in strips]
     vss_bar = rect(cell, "met1", upper[0][0], upper[0][1], upper[-1][2], upper[0][3])
@@ -298,17 +298,17 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         heads = [strips[index + 1][0] for index, label in enumerate(DEGENERATION) if label == key]
         for head in heads:
             via_stack(cell, head[0], yc - LEVEL_H / 2, head[2], yc + LEVEL_H / 2, "met1", "met2")
-        router.track(nets[key], yc, LEVEL_H, heads[0][0], heads[-1][2])
+        spines.track(nets[key], yc, LEVEL_H, heads[0][0], heads[-1][2])
     top = max(band_top, snap(upper[0][3]))
 
     # Integrating capacitor at the bottom right, clear of the array's lines, its lower plate out to vss below
     ci = expect(devices, "XCI", "cap_mim_m3_1")
-    ci_x = snap(router.x["nvs"] + SPINE_W / 2 + CAPM_CLEAR + 0.2)
+    ci_x = snap(spines.x["nvs"] + SPINE_W / 2 + CAPM_CLEAR + 0.2)
     integrator = cap_mim(cell, ci_x, 0.2, ci["w"], ci["l"])
     tab = (integrator["bottom"][0], -1.2, snap(integrator["bottom"][0] + 1.0), -0.4)
     rect(cell, "met3", tab[0], tab[1], tab[2], integrator["bottom"][1] + 0.1)
     via_stack(cell, *tab, "met1", "met3")
-    router.strap("vss", tab)
+    spines.strap("vss", tab)
     top = max(top, snap(integrator["bottom"][3]))
 
     # Load mirror, single fingers in ABBA between dummies
@@ -321,9 +321,9 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     xs = place(x_rows, units)
     y0 = snap(top + 0.5 + 0.41)
     load_right = snap(xs[-1] + mos_width(load_l, 1))
-    strip_under(cell, router, y0, x_rows - 0.5, max(load_right, integrator["bottom"][2]) + 0.5, "ptap")
+    strip_under(cell, spines, y0, x_rows - 0.5, max(load_right, integrator["bottom"][2]) + 0.5, "ptap")
     rect(cell, "met1", vss_bar[2] - 0.4, vss_bar[1], vss_bar[2], y0 - 0.2)
-    top = band(cell, router, y0, units, xs, ["nb", "nc"], ["na"], "vss")
+    top = band(cell, spines, y0, units, xs, ["nb", "nc"], ["na"], "vss")
     right_edge = max(load_right, integrator["bottom"][2]) + 1.0
 
     # The n-well starts here: the injection mirror with XMPM in the middle, then the hold and inverter pfets
@@ -345,8 +345,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         gaps[len(units) - 1] = 0.6
     xs = place(x_rows, units, gaps)
     right = snap(xs[-1] + mos_width(units[-1][2], 1))
-    strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ntap")
-    top = band(cell, router, y0, units, xs, ["srep", "nv", "y", "idc", "enb", "rst"], ["nv", "dcoc_en", "rdy"],
+    strip_under(cell, spines, y0, x_rows - 0.5, right + 0.5, "ntap")
+    top = band(cell, spines, y0, units, xs, ["srep", "nv", "y", "idc", "enb", "rst"], ["nv", "dcoc_en", "rdy"],
                "vdd")
     right_edge = max(right_edge, right + 1.0)
 
@@ -361,8 +361,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         xs = place(x_rows, units)
         right = snap(xs[-1] + mos_width(bias_l, 1))
         y0 = snap(top + 0.5 + 0.41)
-        strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ntap")
-        top = band(cell, router, y0, units, xs, ["ibt", "tail", "rdy"], ["ibt"], "vdd")
+        strip_under(cell, spines, y0, x_rows - 0.5, right + 0.5, "ntap")
+        top = band(cell, spines, y0, units, xs, ["ibt", "tail", "rdy"], ["ibt"], "vdd")
         right_edge = max(right_edge, right + 1.0)
 
     # Sense pair rows, each common centroid on its own, alternating which device takes the outer fingers
@@ -376,8 +376,8 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
         xs = place(x_rows, units)
         right = snap(xs[-1] + mos_width(pair_l, 1))
         y0 = snap(top + 0.5 + 0.41)
-        strip_under(cell, router, y0, x_rows - 0.5, right + 0.5, "ntap")
-        top = band(cell, router, y0, units, xs, ["tail", "na", "y"], ["gp", "gn"], "vdd")
+        strip_under(cell, spines, y0, x_rows - 0.5, right + 0.5, "ntap")
+        top = band(cell, spines, y0, units, xs, ["tail", "na", "y"], ["gp", "gn"], "vdd")
         right_edge = max(right_edge, right + 1.0)
     if any(fingers.values()):
         raise SystemExit("error: the pair rows leave fingers out")
@@ -410,14 +410,14 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     y_dummy = snap(bottom_band[1] + 0.4)
     for lower_head, _ in dummies:
         head_via(cell, lower_head, y_dummy)
-    router.track("vss", y_dummy, LEVEL_H, dummies[0][0][0], dummies[1][0][2])
+    spines.track("vss", y_dummy, LEVEL_H, dummies[0][0][0], dummies[1][0][2])
 
     # Gates at the long strips' upper heads, outputs at the short strips' upper heads
     for k, (name, net) in enumerate((("XRSP2", sense["XRSP2"]["nets"][1]), ("XRSN2", sense["XRSN2"]["nets"][1]))):
         head = heads[name][1]
         yc = snap(head[1] + 0.5 + k * 0.8)
         head_via(cell, head, yc)
-        router.track(net, yc, LEVEL_H, head[0], head[2])
+        spines.track(net, yc, LEVEL_H, head[0], head[2])
     pins = {}
     for name in ("XRSP1", "XRSN1"):
         head = heads[name][1]
@@ -434,14 +434,14 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     rdy_y = snap(y_top + cr["l"] / 2)
     rect(cell, "met4", rdy_x - 0.4, rdy_y - 0.4, startup["top"][0] + 1.0, rdy_y + 0.4)
     via_stack(cell, rdy_x - 0.4, rdy_y - 0.4, rdy_x + 0.4, rdy_y + 0.4, "met2", "met4")
-    router.track(cr["nets"][0], rdy_y, 0.8, rdy_x - 0.4, rdy_x + 0.4)
+    spines.track(cr["nets"][0], rdy_y, 0.8, rdy_x - 0.4, rdy_x + 0.4)
 
     # Its lower plate to vss through a tab under it
     tab_y = snap(y_top - 1.0)
     tab = (startup["bottom"][0], snap(tab_y - 0.4), snap(startup["bottom"][0] + 1.0), snap(tab_y + 0.4))
     rect(cell, "met3", tab[0], tab[1], tab[2], startup["bottom"][1] + 0.1)
     via_stack(cell, *tab, "met2", "met3")
-    router.track("vss", tab_y, 0.8, tab[0], tab[2])
+    spines.track("vss", tab_y, 0.8, tab[0], tab[2])
 
     # Integrator zero, folded, both heads at the bottom, in the top right corner
     rz = expect(devices, "XRZ", "res_high_po")
@@ -456,7 +456,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
                              step=FOLD_STEP)
     y_zero = snap(first[1] + 1.0)
     head_via(cell, first, y_zero)
-    router.track(rz["nets"][0], y_zero, LEVEL_H, first[0], first[2])
+    spines.track(rz["nets"][0], y_zero, LEVEL_H, first[0], first[2])
 
     # Take yz down the right edge in met4 to the integrating capacitor's top plate
     yz_x = snap(right_edge + 0.5)
@@ -469,7 +469,7 @@ def draw_dcoc(lib, schematic=os.path.join(ROOT, "ip", "dcoc.spice")):
     rect(cell, "met4", integrator["top"][2] - 1.0, join_y - 0.4, yz_x + 0.4, join_y + 0.4)
 
     # Draw the lines
-    lines = router.lines()
+    lines = spines.lines()
 
     # Label the ports
     for net in ("outp", "outn"):

@@ -31,10 +31,23 @@ test: setup unit signoff pending
 unit: layout
 	$(PYTHON) -m pytest -q tests
 
+# The chain's configuration on every core, and beside it the drawn leaves' own, one after another on two cores,
+# so that they fill the cores that the chain's faults leave idle; each run's output is printed when it ends
+CHAIN := signoff/piarxtia.toml
+LEAF_CONFIGS := $(filter-out $(CHAIN),$(CONFIGS))
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@$(MAKE) --no-print-directory -O -j 2 signoff-chain signoff-leaves
+
+.PHONY: signoff-chain signoff-leaves
+signoff-chain:
+	@echo "== signoff run $(CHAIN)"
+	@signoff run $(CHAIN)
+
+signoff-leaves:
+	@for config in $(LEAF_CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j 2 $$config || exit 1; \
 	done
 
 pending:

@@ -9,29 +9,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from piarxtia import loop  # noqa: E402
-from run import (DECKS, bench_code, control, execute, expect, figure, log,  # noqa: E402
-                 place_deck, set_parameter)
+from run import (DECKS, bench_code, execute, expect, figure, log, place_deck,  # noqa: E402
+                 set_parameter)
 
 LEVELS = ("vp", "vn", "vsrep", "vvref")
 # Input currents of the deck's AC runs, by the tag in their file names: both ends and inside the net injection range
 AC_CURRENTS = {"minus40": -40e-6, "0": 0.0, "50": 50e-6, "90": 90e-6}
 
 
-def chain_levels(corner, code):
-    """outp, outn, srep and vref of the whole chain in the receiver mode, for the load deck."""
-    body = "\n".join([
-        "IPD vdd pda dc {iavg}",
-        control("op", 'echo "r_vp = $&v(outp)"', 'echo "r_vn = $&v(outn)"',
-                'echo "r_vsrep = $&v(xdut.srep)"', 'echo "r_vvref = $&v(xdut.vref)"'),
-    ])
-    text = corner.deck(f".param iavg={corner.iavg:.6g}\n{body}", code)
-    values, _ = corner.ngspice(text, "dcoc_levels")
-    return dict(zip(LEVELS, expect(values, LEVELS, "dcoc levels")))
-
-
-def sense_load(corner, code):
-    """Capacitance and resistance that the sense network puts on outp at 1 GHz."""
-    levels = chain_levels(corner, code)
+def sense_load(corner, code, levels):
+    """Capacitance and resistance that the sense network puts on outp at 1 GHz, at the chain's levels."""
     text = (DECKS / "dcoc_load.sp").read_text()
     for name, value in levels.items():
         text = set_parameter(text, name, f"{value:.6g}")
@@ -56,6 +43,7 @@ def bench_dcoc(corner):
     values, _ = corner.run_deck(DECKS / "dcoc.sp", code, "dcoc")
     names = ["held_mv", "offset_signed_mv", "drift_mv", "range_low_mv", "range_high_mv", "done"]
     held, offset, drift, range_low, range_high, _ = expect(values, names, "dcoc")
+    levels = dict(zip(LEVELS, expect(values, LEVELS, "dcoc levels")))
     figure("code", code)
     figure("offset_mv", abs(offset))
     figure("offset_signed_mv", offset)
@@ -84,7 +72,7 @@ def bench_dcoc(corner):
     figure("peaking_db", max(peaks.values()))
 
     log("sense network on outp at 1 GHz, with outp, outn and srep held at the chain's levels")
-    load_ff, load_kohm = sense_load(corner, code)
+    load_ff, load_kohm = sense_load(corner, code, levels)
     figure("load_ff", load_ff)
     figure("load_kohm", load_kohm)
 

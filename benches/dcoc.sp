@@ -10,6 +10,7 @@ IPD vdd pda dc {iavg} ac 1
 
 .control
 set num_threads=1
+let average = @ipd[dc]
 
 * residual offset after dcoc_en rises at 2 us from the DC-coupled operating point
 let high = @ven[dc]
@@ -60,6 +61,14 @@ alter ipd dc = 90e-6
 op
 let range_high_mv = (v(outp) - v(outn)) * 1e3
 echo "r_range_high_mv = $&range_high_mv"
+
+* the chain's levels in the receiver mode at the bench's own current, which the sense-load deck holds
+alter ipd dc = average
+op
+echo "r_vp = $&v(outp)"
+echo "r_vn = $&v(outn)"
+echo "r_vsrep = $&v(xdut.srep)"
+echo "r_vvref = $&v(xdut.vref)"
 echo "r_done = 1"
 .endc
 .end

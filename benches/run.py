@@ -146,6 +146,7 @@ class Corner:
             raise BenchError(f"{missing} is not set; run this through signoff") from None
         self.iavg = spice_number(os.environ.get("SIGNOFF_IAVG", "0"))
         self.header_trim = self._retarget(self.header, TRIM_TEMP, TRIM_VDD)
+        self.vdd = spice_number(re.search(r"(?m)^\.param vdd=(\S+)$", self.header).group(1))
         self.runs = 0
 
     @staticmethod
@@ -196,19 +197,110 @@ class Corner:
                                 capture_output=True, text=True)
         output = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(output)
-        failure = re.search(r"(?im)^.*(error|transient op started|singular matrix|timestep too small).*$", output)
+        failure = FAILURE.search(output)
         if result.returncode != 0 or failure:
             where = failure.group(0).strip() if failure else f"exit status {result.returncode}"
             raise BenchError(f"ngspice {name}: {where}; see {self.folder / (name + '.log')}")
-        values = {}
-        for line in output.splitlines():
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match and match.group(1).startswith("r_"):
-                try:
-                    values[match.group(1)[2:]] = float(match.group(2))
-                except ValueError:
-                    raise BenchError(f"ngspice {name}: unreadable value in {line.strip()!r}") from None
-        return values, output
+        return echoed(output, name), output
+
+    def session(self, text, name, trim_conditions=False):
+        """A Session on a deck of this corner; trim_conditions says which supply the deck was made for."""
+        self.runs += 1
+        return Session(self.folder, text, name, TRIM_VDD if trim_conditions else self.vdd)
+
+
+FAILURE = re.compile(r"(?im)^.*(error|aborted|transient op started|singular matrix|timestep too small).*$")
+
+
+def echoed(output, name):
+    """{name: value} of the "r_name = value" lines in ngspice's output."""
+    values = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1).startswith("r_"):
+            try:
+                values[match.group(1)[2:]] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"ngspice {name}: unreadable value in {line.strip()!r}") from None
+    return values
+
+
+class Session:
+    """One ngspice process in pipe mode on a deck with no .control block, which many readings share.
+
+    Expanding the extracted chain's netlist costs most of a short run (at tt about 8 of the 10 s that one
+    operating point takes), so readings that differ only in the trim pins, the mode pin and the photocurrent
+    alter those sources between analyses in one process instead of each loading its own deck. At tt the
+    readings of a trim search came out equal, to the six digits echoed, to those of a deck each.
+    The whole exchange is kept in NAME.log.
+    """
+
+    def __init__(self, folder, text, name, vdd):
+        self.name, self.vdd, self.count = name, vdd, 0
+        self.log = folder / f"{name}.log"
+        (folder / f"{name}.sp").write_text(text)
+        self.transcript = []
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send("set num_threads=1")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.transcript.append(self.process.stdout.read())
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write_text("".join(self.transcript))
+
+    def send(self, *commands):
+        """Run commands; return the values that they echo and their output."""
+        self.count += 1
+        mark = f"@@{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f'echo "{mark}"']) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.transcript.extend(lines)
+            self.close()
+            raise BenchError(f"ngspice {self.name}: the process ended; see {self.log}")
+        output = "".join(lines)
+        self.transcript.append(output)
+        failure = FAILURE.search(output)
+        if failure:
+            self.close()
+            raise BenchError(f"ngspice {self.name}: {failure.group(0).strip()}; see {self.log}")
+        return echoed(output, self.name), output
+
+    def inputs(self, code, current, dcoc_en):
+        """The commands that set the fixture's trim pins, mode pin and photocurrent as its parameters would."""
+        code = trim.check_code(code)
+        bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+        return [*(f"alter vt{bit} dc = {self.vdd * level:.6g}" for bit, level in zip((3, 2, 1, 0), bits)),
+                f"alter ven dc = {self.vdd * check_loop(dcoc_en):.6g}",
+                f"alter ipd dc = {current:.6g}"]
+
+    def reading(self, code, current, dcoc_en):
+        """outp - outn at DC at a code, input current and mode."""
+        values, _ = self.send(*self.inputs(code, current, dcoc_en), "op", "let vdiff = v(outp) - v(outn)",
+                              'echo "r_vdiff = $&vdiff"')
+        return expect(values, ["vdiff"], f"code {code} at {current * 1e6:g} uA")[0]
 
 
 CONTROL = """.control
@@ -228,17 +320,18 @@ def expect(values, names, where):
     return [values[name] for name in names]
 
 
-def dc_reading(corner, code, current, trim_conditions, dcoc_en=trim.DCOC_EN):
-    tag = "trim27" if trim_conditions else "dc"
-    values, _ = corner.run_deck(DECKS / "trim.sp", code, f"{tag}_c{code}_{current * 1e6:g}u",
-                                trim_conditions, iavg=current, loop=dcoc_en)
-    return expect(values, ["vdiff"], f"code {code} at {current * 1e6:g} uA")[0]
+def dc_session(corner, trim_conditions):
+    """A Session for DC readings of outp - outn, at the trim's conditions or at the corner's."""
+    deck = place_deck((DECKS / "trim.sp").read_text(), corner.header_trim if trim_conditions else corner.header,
+                      corner.netlist, trim.DEFAULT_CODE, 0.0, trim.DCOC_EN)
+    return corner.session(deck, "trim27" if trim_conditions else "dc", trim_conditions)
 
 
 def run_trim(corner):
     """Trim at 27 C and 1.8 V at the corner's process; return the result."""
     log(f"trim at {TRIM_TEMP} C, {TRIM_VDD} V, {corner.name} process")
-    result = trim.trim(lambda code, current, dcoc_en: dc_reading(corner, code, current, True, dcoc_en))
+    with dc_session(corner, True) as session:
+        result = trim.trim(session.reading)
     log(f"trimmed to code {result.code}: {result.tz_default_dbohm:.2f} dBOhm at code 8, "
         f"{result.tz_trimmed_dbohm:.2f} dBOhm after trim")
     return result
@@ -272,20 +365,18 @@ def bench_trim(corner):
     except trim.TrimError as refusal:
         log(f"the trim refused the part, which keeps code {trim.DEFAULT_CODE}: {refusal}")
         code, accepted = trim.DEFAULT_CODE, 0
-        tz_default27 = trim.dbohm(trim.transimpedance(
-            lambda code, current, dcoc_en: dc_reading(corner, code, current, True, dcoc_en), trim.DEFAULT_CODE))
+        with dc_session(corner, True) as session:
+            tz_default27 = trim.dbohm(trim.transimpedance(session.reading, trim.DEFAULT_CODE))
     log(f"transimpedance at the corner ({corner.name})")
-
-    def measure(code, current, dcoc_en):
-        return dc_reading(corner, code, current, False, dcoc_en)
 
     figure("trim_accepted", accepted)
     figure("code", code)
     figure("tz_default27_dbohm", tz_default27)
-    figure("tz_trimmed_dbohm", trim.dbohm(trim.transimpedance(measure, code)))
-    untrimmed = trim.transimpedance(measure, trim.DEFAULT_CODE)
-    figure("tz_untrimmed_dbohm", trim.dbohm(untrimmed))
-    offset = measure(trim.DEFAULT_CODE, 0.0, trim.DCOC_EN)
+    with dc_session(corner, False) as session:
+        figure("tz_trimmed_dbohm", trim.dbohm(trim.transimpedance(session.reading, code)))
+        untrimmed = trim.transimpedance(session.reading, trim.DEFAULT_CODE)
+        figure("tz_untrimmed_dbohm", trim.dbohm(untrimmed))
+        offset = session.reading(trim.DEFAULT_CODE, 0.0, trim.DCOC_EN)
     figure("offset_untrimmed_mv", 1e3 * offset)
     figure("offset_untrimmed_ua", 1e6 * offset / untrimmed)
     offset_contributors(corner, untrimmed)
@@ -399,7 +490,15 @@ def sigma_of(device, constants):
 
 
 def offset_contributors(corner, ohm):
-    """Log the largest input-referred offset contributors at the default code in the dark."""
+    """Log the largest input-referred offset contributors at the default code in the dark.
+
+    The log steps every device of the extracted chain in its own operating point, about 1,000 of them and 17
+    minutes at tt on one core, and no row reads it, so it runs only where PIARXTIA_CONTRIBUTORS=1 asks for it
+    (tools/mismatch.py does) and in a run without mismatch.
+    """
+    if os.environ.get("PIARXTIA_CONTRIBUTORS") != "1":
+        log("offset contributors: not logged; PIARXTIA_CONTRIBUTORS=1 asks for them")
+        return
     if os.environ.get("SIGNOFF_SEED"):
         log("offset contributors: left to the run without mismatch")
         return
@@ -596,8 +695,27 @@ def worst_fingers(devices, nets, signatures):
     return found
 
 
-def operating_point(corner, code, tag, table=True, iavg=0.0):
-    values, output = corner.run_deck(DECKS / "op.sp", code, f"op_{tag}", iavg=iavg)
+def split_control(text):
+    """A deck without its .control block, and the block's commands but set num_threads, which a Session sends."""
+    match = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc\s*$\n?", text)
+    if not match:
+        raise BenchError("the deck has no .control block")
+    commands = [line for line in match.group(1).splitlines()
+                if line.strip() and not line.startswith("*") and line.strip() != "set num_threads=1"]
+    return text[:match.start()] + text[match.end():], commands
+
+
+def op_session(corner):
+    """A Session on the op deck at the corner, and the commands that read one operating point."""
+    circuit, commands = split_control((DECKS / "op.sp").read_text())
+    deck = place_deck(circuit, corner.header, corner.netlist, trim.DEFAULT_CODE, 0.0)
+    return corner.session(deck, "op"), commands
+
+
+def operating_point(corner, session, code, tag, table=True, iavg=0.0):
+    session, commands = session
+    log(f"operating point {tag}")
+    values, output = session.send(*session.inputs(code, iavg, 1), *commands)
     devices = show_table(output)
     nets = mos_nets(corner)
     missing = [name for name in devices if name not in nets]
@@ -696,18 +814,21 @@ def show_table(output):
 
 def bench_op(corner):
     code = bench_code(corner)
-    log(f"operating point at the default code and at the trimmed code {code}")
-    default = operating_point(corner, trim.DEFAULT_CODE, "default")
-    trimmed = operating_point(corner, code, "trimmed")
-    log("offset loop at the trimmed code at the ends and inside its injection range")
-    loop = {"0": trimmed["dcoc_margin_v"]}
-    for tag, current in DCOC_CURRENTS.items():
-        if tag != "0":
-            loaded = operating_point(corner, code, f"trimmed_{tag}", table=False, iavg=current)
-            loop[tag] = loaded["dcoc_margin_v"]
-    trimmed["dcoc_margin_v"] = min(loop.values())
-    log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
-    top = {top_code: operating_point(corner, top_code, f"code{top_code}", table=False) for top_code in TOP_CODES}
+    log(f"operating point at the default code and at the trimmed code {code}, in one ngspice process")
+    session = op_session(corner)
+    with session[0]:
+        default = operating_point(corner, session, trim.DEFAULT_CODE, "default")
+        trimmed = operating_point(corner, session, code, "trimmed")
+        log("offset loop at the trimmed code at the ends and inside its injection range")
+        loop = {"0": trimmed["dcoc_margin_v"]}
+        for tag, current in DCOC_CURRENTS.items():
+            if tag != "0":
+                loaded = operating_point(corner, session, code, f"trimmed_{tag}", table=False, iavg=current)
+                loop[tag] = loaded["dcoc_margin_v"]
+        trimmed["dcoc_margin_v"] = min(loop.values())
+        log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
+        top = {top_code: operating_point(corner, session, top_code, f"code{top_code}", table=False)
+               for top_code in TOP_CODES}
     figure("code", code)
     for name, value in trimmed.items():
         figure(name, value)

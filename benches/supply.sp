@@ -36,7 +36,8 @@ let steps[3] = vdd0
 let steps[4] = 5.108e-08
 let steps[5] = vdd0 + 0.01
 alter @vsup[pwl] = steps
-tran 2p 155n 0 10p
+* steps of at most 40 ps, a 25th of a bit: at ff_cold and 50 uA the eye read within 0.002 mV of a 5 ps run
+tran 2p 155n 0 40p
 wrdata supply_eye.txt v(outp) v(outn)
 echo "r_done = 1"
 .endc

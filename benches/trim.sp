@@ -1,4 +1,6 @@
 * piarxtia trim reading
+* Read through a session (benches/run.py, Session): each reading alters the trim pins, the mode pin and the
+* photocurrent and takes an operating point, printing outp - outn.
 .param code=8
 .param loop=0
 .param iavg=10u
@@ -7,11 +9,4 @@
 
 * photodiode, dc
 IPD vdd pda dc {iavg}
-
-.control
-set num_threads=1
-op
-let vdiff = v(outp) - v(outn)
-echo "r_vdiff = $&vdiff"
-.endc
 .end

@@ -5,6 +5,7 @@ import math
 import re
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -86,11 +87,18 @@ def test_place_deck_refuses_a_bad_code():
 # The committed decks
 
 
+# Decks with no .control block, read through a Session, which sends set num_threads=1 itself
+SESSION_DECKS = ("trim",)
+
+
 @pytest.mark.parametrize("name", DECKS)
 def test_bench_decks_place(name):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     placed = run.place_deck(text, HEADER, Path("cells.spice"), 8, 0.0)
-    assert "set num_threads=1" in placed
+    if name in SESSION_DECKS:
+        assert ".control" not in placed.lower()
+    else:
+        assert "set num_threads=1" in placed
     for path in (line.split()[1] for line in placed.splitlines() if line.lower().startswith(".include ")):
         assert path == "cells.spice" or Path(path).is_file(), path
 
@@ -121,7 +129,7 @@ def deck_line(name, pattern):
 
 @pytest.mark.parametrize("name, pattern", [("eye", "prbs7"), ("supply", "prbs7"), ("cid", "cid")])
 def test_transients_reach_the_pattern_end(name, pattern):
-    stop = run.spice_number(deck_line(name, r"^tran 2p (\S+) 0 10p$").group(1))
+    stop = run.spice_number(deck_line(name, r"^tran 2p (\S+) 0 40p$").group(1))
     include = deck_line(name, r"^\.include \$ROOT/benches/(prbs7|cid)\.spice$").group(1)
     expected = eye.PATTERNS_BY_NAME[pattern]()
     print(f"{name}: transient to {stop * 1e9:g} ns, pattern {include} ends at {expected.stop * 1e9:g} ns")
@@ -382,3 +390,32 @@ def test_dcoc_deck_runs_ac_at_each_current():
     assert found == dcoc.AC_CURRENTS
     assert min(found.values()) == -40e-6 and max(found.values()) == 90e-6
 
+
+
+def test_session_inputs_set_the_fixtures_sources_as_its_parameters_would():
+    session = SimpleNamespace(vdd=1.62)
+    commands = run.Session.inputs(session, 13, 40e-6, 1)
+    assert commands == ["alter vt3 dc = 1.62", "alter vt2 dc = 1.62", "alter vt1 dc = 0", "alter vt0 dc = 1.62",
+                        "alter ven dc = 1.62", "alter ipd dc = 4e-05"]
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    for bit in range(4):
+        assert re.search(rf"(?m)^VT{bit} t{bit} 0 {{vdd\*", fixture)
+    assert re.search(r"(?m)^VEN en 0 {vdd\*loop}$", fixture)
+
+
+def test_session_inputs_refuse_a_bad_code_or_mode():
+    session = SimpleNamespace(vdd=1.8)
+    with pytest.raises(run.trim.TrimError):
+        run.Session.inputs(session, 16, 0.0, 0)
+    with pytest.raises(run.BenchError):
+        run.Session.inputs(session, 8, 0.0, 2)
+
+
+def test_split_control_keeps_the_circuit_and_the_commands():
+    circuit, commands = run.split_control((ROOT / "benches" / "op.sp").read_text())
+    assert ".control" not in circuit and ".endc" not in circuit
+    assert circuit.rstrip().endswith(".end")
+    assert commands[0] == "op" and "set num_threads=1" not in commands
+    assert commands[-1] == "show m : vgs vds vdsat id"
+    with pytest.raises(run.BenchError, match="control"):
+        run.split_control("* no block\n.end\n")

@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import re
 import subprocess
 import sys
@@ -43,11 +44,11 @@ def spec_rows(path):
     return rows + settings.get("spec", [])
 
 
-def simulate(config, bench, corner, out, samples, cores, schematic):
+def simulate(config, bench, corner, out, samples, cores, schematic, env=None):
     """Run one bench through signoff sim, keep what it printed, and return (exit status, lines)."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(samples),
                "-j", str(cores), "--out", str(out)] + ["--schematic"] * schematic
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env={**os.environ, **(env or {})})
     printed = done.stdout + done.stderr
     (ROOT / f"{out}.txt").write_text(" ".join(command) + "\n" + printed)
     return done.returncode, printed.splitlines()

@@ -123,10 +123,8 @@ def code_steps(corner):
             raise RunError(f"{needed} is missing")
     bench = run.Corner()
     log(f"transimpedance at codes 0 to 15 at {corner}")
-    def measure(code, current, dcoc_en):
-        return run.dc_reading(bench, code, current, False, dcoc_en)
-
-    return [trim.dbohm(trim.transimpedance(measure, code)) for code in trim.CODES]
+    with run.dc_session(bench, False) as session:
+        return [trim.dbohm(trim.transimpedance(session.reading, code)) for code in trim.CODES]
 
 
 def step_table(steps):

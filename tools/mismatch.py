@@ -28,7 +28,7 @@ FINGERS = re.compile(r"^#\s+with a draw for each of an instance's m fingers, as 
 def run_corner(corner, cores, schematic, count=SAMPLES):
     """The nominal run and every sample at one corner, as (nominal figures, predicted sigma, samples, netlists)."""
     out = FOLDER / corner
-    status, lines = simulate(CONFIG, "trim", corner, out, count, cores, schematic)
+    status, lines = simulate(CONFIG, "trim", corner, out, count, cores, schematic, env={"PIARXTIA_CONTRIBUTORS": "1"})
     read_rows(status, lines, f"trim at {corner}")
     simulated = netlists(lines, f"trim at {corner}")
     runs = ROOT / out / "spec" / "trim"

@@ -9,6 +9,8 @@
 * photodiode: iavg for 4 ns, then 24 warm-up bits and a PRBS7 period at 1 Gb/s, 20 uA pp about iavg
 .include $ROOT/benches/prbs7.spice
 
+* KLU solves the extracted chain's matrix about 12 % faster than Sparse, with the same eye at ss_hot and tt
+.option klu
 .control
 set num_threads=1
 * steps of at most 40 ps, a 25th of a bit: at ff_cold and 50 uA the eye read within 0.002 mV of a 5 ps run

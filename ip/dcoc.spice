@@ -14,7 +14,7 @@ XMSH gp enb gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 
 * sense amplifier bias from the 2.5 uA that bias sinks at ibt
 XMPB ibt ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 $ lvt, since the pfet_01v8 needs 1.2 V of V_SG at ss_cold
-XMPT tail ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 0.3 uA tail, puts the loop's corner at 12.5 to 41 kHz over the corners and the injection range
+XMPT tail ibt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 0.3 uA tail, puts the loop's corner at 12.3 to 41.8 kHz over the corners and the injection range
 
 * sense pair, twelve fingers a side, n-well on vdd
 XMS1A na gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=20 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ 1056 um2 a side for 0.47 mV sigma of the pair; the n-well on vdd raises V_T, so the drains keep 0.14 V past V_dsat at +90 uA when hot
@@ -52,7 +52,7 @@ XMC2 y idc nc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 
 * integrator
 XCI yz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, within the 10 pF budget
-XRZ y yz vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kOhm, a zero near 180 kHz under the reference filter's 320 kHz pole, keeps the high-pass peaking under 0.6 dB
+XRZ y yz vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kOhm, a zero near 180 kHz under the reference filter's pole (430 kHz at tt), keeps the high-pass peaking under 0.6 dB
 
 * injection reference, 10 uA from bias into a degenerated diode
 XMNR idc idc nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ lvt, so the integrator reaches the top of the range below the pair's drains at ss_cold

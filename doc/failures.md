@@ -170,3 +170,12 @@ tools/runs.py accepts an exit status of 1 from `signoff sim` when every row was 
 ## The loop's reach sweep took minutes a corner
 
 The first deck for the loop's own row swept the photocurrent from -150 to +250 uA in 1 uA steps with the loop closed. Under signoff's ngspice set-up every point of that sweep started with gmin stepping, and a corner took 5 to 7 minutes, where the same deck run by hand without that set-up took under 5 s. The deck also read the low end's measure after the second sweep, when its vector belonged to the first sweep's plot, so the figure was not printed. Each end is now found on a coarse sweep (10 and 20 uA steps) and read on a 1 uA sweep about it, and the low end is printed and carried to the margin before the second sweep starts. A corner takes about 1.5 minutes, and the high end at ss_hot reads 125.44 uA against 125.41 uA from a single sweep in 5 uA steps.
+
+## The drawn bias block refused the length slip
+
+With the bias block drawn, its script checks that XMG, the gate stack's copy of the CG device, is still one finger of frontend's XMCGI. The planted length slip changed the two CG devices of frontend and not that copy, so in CI the fault's build stopped with "XMG is drawn as one finger of frontend's XMCGI, which it no longer is", which counts as no catch. A copied line would carry the slip into the copy too, so the planted slip now changes all three devices. The copy then tracks the long device, and the zin row still fails: 227.6 and 231.8 Ohm at tt at 0 and 50 uA against 200 Ohm, where the nominal part reads 92.5 and 95.7 Ohm (`signoff sim signoff/piarxtia.toml zin --corner tt` on the patched copy).
+
+## The sign-off run took 110 minutes once every leaf was drawn
+
+With bias and dcoc drawn, CI ran for 6616 s: 3276 s in the chain's spec check and 3150 s in its faults check, against 30 minutes. Three causes, read from the run folders and from timed runs at tt. The trim bench logged every device's share of the offset by stepping each of about 1,000 extracted devices in its own operating point, 17 minutes a corner on one core, at all six corners and again in the trim_bits fault's run of tz_trimmed at one core. Every ngspice run spent about 8 s expanding the extracted chain's netlist (5.7 s of subcircuit and parameter expansion and 2.2 s of parsing in ngspice's own accounting), and each bench made four to six such runs for its trim search before its own deck, the op bench eight more. The eye, cid and supply decks stepped at 10 ps. The contributor log now runs only where PIARXTIA_CONTRIBUTORS=1 asks for it (tools/mismatch.py), the trim search and the op bench's operating points share one ngspice process each, in which every reading alters the fixture's sources, the loop's levels come from its own deck, the eye decks step at 40 ps (0.002 mV from a 5 ps run at ff_cold), the swapped-sense fault is judged by dcoc_range, which runs once a corner, and the leaf configurations run beside the chain's. At tt the trim bench fell from 1132 s to 36 s, and the figures of the trim, zin, op, dcoc and eye benches came out the same to the digits printed, but for the eye's best sampling phase, 359 ps where it read 375 ps, on a flat top.
+

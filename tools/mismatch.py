@@ -2,6 +2,7 @@
 """Trim over mismatch samples"""
 
 import argparse
+import concurrent.futures
 import re
 import statistics
 import sys
@@ -103,11 +104,17 @@ def main():
     doc = DOC if args.samples == SAMPLES and set(corners) == set(CORNERS) else CHECK_DOC
     (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
 
+    # The corners run side by side and share the cores, since each one's nominal run with its contributor log
+    # takes one core for most of the run
     sections, simulated = [], set()
+    cores = max(1, args.jobs // len(corners))
+    with concurrent.futures.ThreadPoolExecutor(len(corners)) as pool:
+        for corner in corners:
+            print(f"trim at {corner}, {args.samples} mismatch samples on {cores} cores", flush=True)
+        runs = {corner: pool.submit(run_corner, corner, cores, args.schematic, args.samples) for corner in corners}
     for corner in corners:
-        print(f"trim at {corner}, {args.samples} mismatch samples", flush=True)
         try:
-            nominal, predicted, samples, words = run_corner(corner, max(1, args.jobs), args.schematic, args.samples)
+            nominal, predicted, samples, words = runs[corner].result()
         except RunFailed as error:
             print(f"mismatch FAILED: {error}")
             return 1

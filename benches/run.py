@@ -646,21 +646,33 @@ def device_key(cell, model, words):
     return None
 
 
+# Instances of the top level and the leaves that they hold, every one of them drawn
+LEAVES = (("xbias", "bias"), ("xfe", "frontend"), ("xrf", "reffilter"), ("xpa", "postamp"), ("xbuf", "buffer"),
+          ("xdcoc", "dcoc"))
+
+
 def schematic_names(corner):
-    """{device path as ngspice names it, less xdut: schematic name} for every finger of a drawn cell."""
+    """{device path as ngspice names it, less xdut: schematic name} for every finger of a drawn cell.
+
+    Schematic devices on the same nets, such as the fingers that a schematic writes one a line, share one name,
+    the first and last of them joined by "..". A folded resistor, whose segments meet at nets of the layout's
+    own, keeps its extracted names.
+    """
     schematic = {}
-    for instance, cell in (("xfe", "frontend"), ("xpa", "postamp")):
+    for instance, cell in LEAVES:
         for fields in read_subcircuits([ROOT / "ip" / f"{cell}.spice"])[cell]:
             words = [field for field in fields[1:] if "=" not in field]
             key = device_key(instance, words[-1], words[:-1])
             if key:
-                schematic[key] = f"{instance}.{fields[0]}"
+                schematic.setdefault(key, []).append(fields[0])
+    labels = {key: f"{key[0]}.{found[0]}" + (f"..{found[-1]}" if len(found) > 1 else "")
+              for key, found in schematic.items()}
     names = {}
     for path, model, words, _, _ in flat_devices(corner):
         cell = path.split(".")[1]
         key = device_key(cell, model, words)
-        if cell in ("xfe", "xpa") and key in schematic:
-            names[path.split(".", 1)[1]] = schematic[key]
+        if key in labels:
+            names[path.split(".", 1)[1]] = labels[key]
     return names
 
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
+import crossings  # noqa: E402
 import records  # noqa: E402
 import runs  # noqa: E402
 
@@ -375,3 +376,12 @@ def test_shortened_line_needs_a_folder(tmp_path):
         runs.figures(SHORTENED, "model", "tt")
     with pytest.raises(runs.RunError):
         runs.figures(SHORTENED, "model", "tt", folder=tmp_path / "absent")
+
+
+def test_crossings_read_the_op_benchs_saturation_lines():
+    lines = ["# code 13, -40 uA: out of saturation: none", "# code 15, 0 uA: out of saturation: xpa.xmt1 -0.040 V",
+             "# code 8, 0 uA: tightest bias device xbias.xmg at 0.074 V"]
+    results = {("x", "op"): (None, {"": ({}, lines)})}
+    assert crossings.out_of_saturation(["x"], results) == [("x", 15, 0.0, "xpa.xmt1 -0.040 V")]
+    with pytest.raises(crossings.RunFailed, match="no saturation line"):
+        crossings.out_of_saturation(["x"], {("x", "op"): (None, {"": ({}, lines[2:])})})

@@ -24,7 +24,7 @@ DOC = Path("doc/crossings.md")
 CHECK_DOC = Path("build/crossings/check.md")
 
 ROW = re.compile(r"^row (\w+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
-SATURATION = re.compile(r"^# code (\d+): out of saturation: (.*)$")
+SATURATION = re.compile(r"^# code (\d+), (-?\d+(?:\.\d+)?) uA: out of saturation: (.*)$")
 TRIMMED = re.compile(r"^# trimmed to code (\d+):")
 NETLISTS = re.compile(r"^Not a sign-off\. (.+); runs in ")
 WORST = re.compile(r"^(\S+) ?(\S*) \([^)]*\) at ([^;]+)")
@@ -158,16 +158,17 @@ def codes_picked(corners, results, failures):
 
 
 def out_of_saturation(corners, results):
-    """[(corner, code, devices)] from the op bench's log."""
+    """[(corner, code, input current in uA, devices)] from the op bench's log."""
     found = []
     for corner in corners:
         listed = {}
         for _, lines in results[corner, "op"][1].values():
             for match in filter(None, map(SATURATION.match, lines)):
-                listed[int(match.group(1))] = match.group(2)
+                listed[int(match.group(1)), float(match.group(2))] = match.group(3)
         if not listed:
             raise RunFailed(f"op at {corner}: the log has no saturation line")
-        found += [(corner, code, devices) for code, devices in sorted(listed.items()) if devices != "none"]
+        found += [(corner, code, current, devices) for (code, current), devices in sorted(listed.items())
+                  if devices != "none"]
     return found
 
 
@@ -252,9 +253,10 @@ def write_doc(crossings, results, codes, saturation, rows, doc=DOC):
     lines += [""]
     if saturation:
         lines += ["The op bench found these devices out of saturation (V_DS - V_dsat below zero, with current):", ""]
-        lines += [f"- {corner}, code {code}: {devices}" for corner, code, devices in saturation]
+        lines += [f"- {corner}, code {code}, {current:g} uA: {devices}" for corner, code, current, devices in saturation]
     else:
-        lines.append("The op bench found no device with current out of saturation at any crossing or code.")
+        lines.append("The op bench found no device with current out of saturation at any crossing, code or input "
+                     "current.")
 
     # Every figure at every crossing
     lines += ["", "## Figures", ""]

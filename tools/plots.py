@@ -34,7 +34,7 @@ CHECK_PLOTS = FOLDER / "check"
 JOBS = 2
 ZIN_LIMIT = 200
 ZIN_BAND = 500e6
-TRANSISTORS = "transistors, extracted frontend, reffilter, postamp, buffer and bias"
+TRANSISTORS = "transistors, every leaf extracted"
 SIZE = (6, 3.6)
 DPI = 100
 

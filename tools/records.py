@@ -31,9 +31,10 @@ OSDI = Path("build/model/piarxtia.osdi")
 TARGETS = ("eye-long", "ber")
 
 # Conditions: the typical corner, and the corner of the lowest transistor eye in the last sign-off run
+# (18.54 mV at ss_rlow_hot_lv and 50 uA in the run of make test at 68e62d6, every leaf extracted)
 CONDITIONS = (("tt", "0"), ("tt", "50u"), ("ss_rlow_hot_lv", "0"), ("ss_rlow_hot_lv", "50u"))
 WORST_CORNER = "ss_rlow_hot_lv"
-WORST_EYE_MV = 18.71
+WORST_EYE_MV = 18.54
 
 # Patterns as (PRBS order, periods simulated); the first period is skipped in every eye
 PATTERNS = {"prbs7": (7, 80), "prbs15": (15, 2)}

@@ -56,8 +56,11 @@ DCOC_DEVICES = {
 LOADED_IAVG = 50e-6
 # Input currents at which the op bench checks the loop's devices: the ends of the net injection range and inside it
 DCOC_CURRENTS = {"minus40": -40e-6, "0": 0.0, "50": LOADED_IAVG, "90": 90e-6}
-# Trim switches sit in triode by design, so the saturation check leaves them out
-SWITCH_GATE = re.compile(r"trim\d")
+# Switches and logic sit in triode by design, so the saturation check leaves them out: the trim switches, and in the
+# offset loop the mode inverter and the hold switches (gates on dcoc_en and its inverse enb) and the start-up hold's
+# inverter and switch (gates on rdy and rst). Fully on when hot, the mode inverter's nfet carries the 0.1 uA of
+# leakage of the gates and drains on enb, which is over CARRYING.
+SWITCH_GATE = re.compile(r"trim\d|dcoc_en|enb|rdy|rst")
 # Bias devices below this current are left out of the bias margin
 CARRYING = 100e-9
 # Codes that a part reading low at code 8 can be trimmed to

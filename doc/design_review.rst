@@ -212,3 +212,37 @@ The third version of the plan, which adds the offset loop and the limiting ampli
      - medium
      - In the plan: a complementary pair rxd and rxdb routed together, and a bench case with 0.1 fF from each output to in and 1 Ohm between vss and vss_la.
      - Open: the limiting amplifier is not built.
+
+Review of the offset loop
+-------------------------
+
+The landed receiver mode, with the offset loop (dcoc) and its mode pin, was read as netlists and benches and probed with decks of the reviewer's own on the extracted frontend and postamp and the schematic bias, reffilter, buffer and dcoc. "Net injection" is the current that the loop must put into srep, referred to the input: the average photocurrent plus the part's offset, which the design takes as -40 to +90 uA. The fixes below were made on the schematics and then drawn. Results in this table are from `signoff run signoff/piarxtia.toml` as `make test` made it at 68e62d6, with every leaf simulated from its extracted layout, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its result
+   * - 32
+     - The loop's low corner left its 10 to 50 kHz window at the low end of the injection range: 5.82 kHz at ss_hot and 6.25 kHz at ff_rhigh_hot_lv at -40 uA, because the V-to-I device XMNV carried 1.95 uA there, in weak inversion, and its 1/gm swamped the 7.5 kOhm degeneration. The cascode XMC2 kept only 0.046 to 0.06 V past V_dsat there, and the op bench's loop margins left out XMC2 and XMS2.
+     - high
+     - A fixed sink of 100 uA, ten copies of the 10 uA injection reference, and a ten-times pfet mirror (XMPI, 6 um long), so XMNV runs from 6 to 19 uA over the range, in moderate inversion, on 10 kOhm of degeneration. The load mirror's cascodes are lvt with their gates on the injection reference, which tracks y's lowest level; the narrow diode that biased them (XMB) and its source were removed. The integrator grew to 9.8 pF with a 90 kOhm zero resistor, and the sense pair to twelve fingers a side, for the peaking and the residual over mismatch. A steering pair was weighed and not built (doc/failures.md).
+     - dcoc bench, corner from AC at -40, 0, 50 and +90 uA of input current at every corner (own row dcoc_corner, 10 to 50 kHz): 12.29 kHz at ff_rhigh_hot_lv and -40 uA to 41.76 kHz at ff_cold and +90 uA, peaking at most 0.47 dB. op bench, every loop device that carries current at -40, 0, 50 and +90 uA (new own row op_dcoc, at least 0.1 V): 0.130 V at ff_cold. Residual at the range ends (own row dcoc_range, at most 2 mV): 1.23 mV at ff_rhigh_hot_lv and +90 uA, and over the ten mismatch samples at tt, which print it though the row is judged on the nominal netlist, -0.94 to 1.39 mV.
+   * - 33
+     - Power-up in the dark and at the ends of the range was slower than the bench's case and missed 100 us: 76.7 us in the dark and 135.8 us at -40 uA at ss_hot, because the integrator started at 0 V, below XMNV's threshold.
+     - high
+     - A start-up hold: XMHR ties the integrator to the injection reference until one finger of the sense bias (XMPR) has charged 1 pF (XCR) to an inverter's threshold, 4.9 to 6.6 us after the supply starts, so the loop begins at its held value. The larger injection of finding 32 also speeds the low end.
+     - settle bench, power-up at 50, 0, -40 and +90 uA besides the 0 to 50 uA step and dcoc_en rising (own row settle, at most 100 us): 50.5 us worst, at ff_rhigh_hot_lv and +90 uA; at ss_hot 43.8 us in the dark and 21.3 us at -40 uA.
+   * - 34
+     - The settle bench took its last sample as the final value, and its rest check accepted a tail that left the final about 1 mV off, so a slow settle could be understated.
+     - medium
+     - The final value is the output at a receiver-mode operating point at the same condition, and every transient runs 110 us.
+     - settle bench, in CI at every corner: each of the six cases is timed against its operating point and must lie within half the 2 mV band over its last 10 us, or the bench fails.
+
+The checks that the review found sound were not rerun on the drawn loop. Of the two that it listed as not run, the residual over mismatch at the range ends is in row 32, and a dcoc_en sequence of 1, 0 and 1 at tt and 50 uA (scratch deck on the extracted chain) takes the output to its DC-coupled level, 46.75 mV, within about 2 us of the fall, and back to within 2 mV of zero 20.0 us after the rise, with no step.
+
+The planted fault dcoc_sense_swap (sense inputs swapped) is now judged by dcoc_range, which runs once a corner where dcoc_offset runs three times: the faulty copy reads 180.0 to 192.7 mV at all six corners. The length slip cg_length now changes the bias generator's one-finger copy of the CG device too, which the drawn bias block checks, and zin reads 180.4 to 292.3 Ohm on the faulty copy, outside its 200 Ohm at ten of its twelve runs.

@@ -7,9 +7,9 @@ The records drive the Verilog-A model of the front end (model/piarxtia.va) in th
 <!-- begin eye-long -->
 ## Long eyes
 
-Made by `make eye-long` (`tools/records.py eye-long --jobs 2`) at commit ace45a4-dirty, started 2026-12-20 13:23 UTC, 10 min in all.
+Made by `make eye-long` (`tools/records.py eye-long --jobs 3`) at commit 3ba43df-dirty, started 2026-12-21 01:44 UTC, 16 min in all.
 
-Each condition first runs the model bench with `signoff sim signoff/piarxtia.toml model --corner CORNER --at iavg=IAVG --out build/records/eye-long/CORNER_iavg_IAVG/model`, so that the model card is fitted to transistor runs at that corner and photocurrent made by the same command. The option --at iavg applies to the model bench although its row has no `at`, because signoff then writes `.param iavg` into the corner header and sets SIGNOFF_IAVG for the bench. The tool checks the header of every run for the current asked. ss_rlow_hot_lv is taken as the worst corner because it gave the lowest transistor eye in the last sign-off run (18.71 mV).
+Each condition first runs the model bench with `signoff sim signoff/piarxtia.toml model --corner CORNER --at iavg=IAVG --out build/records/eye-long/CORNER_iavg_IAVG/model`, so that the model card is fitted to transistor runs at that corner and photocurrent made by the same command. The option --at iavg applies to the model bench although its row has no `at`, because signoff then writes `.param iavg` into the corner header and sets SIGNOFF_IAVG for the bench. The tool checks the header of every run for the current asked. ss_rlow_hot_lv is taken as the worst corner because it gave the lowest transistor eye in the last sign-off run (18.54 mV).
 
 The eye deck holds the corner header, the fitted card, model/piarxtia.spice and benches/fixture.spice at the code that the model bench printed, in the receiver mode (dcoc_en high), where the model's offset loop removes the output's DC below its fitted corner. The photocurrent is the transistor eye's stimulus (20 uA pp about iavg, 1 Gb/s, 80 ps edges), which here starts at iavg for the operating point and reaches the first bit's level after one edge, so that the loop starts centred. It is run for 80 periods of PRBS7. The first period is not stored, and eye_opening of piarxtia/eye.py reads the rest with 64 sampling phases a bit.
 
@@ -23,19 +23,19 @@ The photocurrent (through a VCCS) and the noise are each held by a chain of PWL 
 
 | Condition | Code | Model bench ngspice runs | Transimpedance error (dB) | Loop corner (kHz) | signoff row | Run folder |
 |---|---|---|---|---|---|---|
-| tt, 0 uA | 8 | 6 | 0.0962 | 18.2 | row model, met on the schematic: 0.0961535 dB (at most 0.5) at tt iavg=0.0 | build/records/eye-long/tt_iavg_0/model/spec/model/tt_iavg_0.0 |
-| tt, 50 uA | 8 | 6 | 0.119 | 21.5 | row model, met on the schematic: 0.118543 dB (at most 0.5) at tt iavg=50u | build/records/eye-long/tt_iavg_50u/model/spec/model/tt_iavg_50u |
-| ss_rlow_hot_lv, 0 uA | 13 | 8 | 0.116 | 17.1 | row model, met on the schematic: 0.115709 dB (at most 0.5) at ss_rlow_hot_lv iavg=0.0 | build/records/eye-long/ss_rlow_hot_lv_iavg_0/model/spec/model/ss_rlow_hot_lv_iavg_0.0 |
-| ss_rlow_hot_lv, 50 uA | 13 | 8 | 0.139 | 20.9 | row model, met on the schematic: 0.139063 dB (at most 0.5) at ss_rlow_hot_lv iavg=50u | build/records/eye-long/ss_rlow_hot_lv_iavg_50u/model/spec/model/ss_rlow_hot_lv_iavg_50u |
+| tt, 0 uA | 8 | 3 | 0.153 | 21.3 | row model, met: 0.152506 dB (at most 0.5) at tt iavg=0.0 | build/records/eye-long/tt_iavg_0/model/spec/model/tt_iavg_0.0 |
+| tt, 50 uA | 8 | 3 | 0.183 | 23.3 | row model, met: 0.182542 dB (at most 0.5) at tt iavg=50u | build/records/eye-long/tt_iavg_50u/model/spec/model/tt_iavg_50u |
+| ss_rlow_hot_lv, 0 uA | 13 | 3 | 0.173 | 19.5 | row model, met: 0.173093 dB (at most 0.5) at ss_rlow_hot_lv iavg=0.0 | build/records/eye-long/ss_rlow_hot_lv_iavg_0/model/spec/model/ss_rlow_hot_lv_iavg_0.0 |
+| ss_rlow_hot_lv, 50 uA | 13 | 3 | 0.209 | 21.7 | row model, met: 0.209092 dB (at most 0.5) at ss_rlow_hot_lv iavg=50u | build/records/eye-long/ss_rlow_hot_lv_iavg_50u/model/spec/model/ss_rlow_hot_lv_iavg_50u |
 
 ### Eyes
 
 | Condition | Pattern | Bits in the eye | Eye without noise (mV) | Delay (ps) | Eye with noise (mV) | Delay (ps) | Noise rms, output (mV) | Noise rms, input (uA) | Seed | ngspice runs | Run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | PRBS7 | 10033 | 19.54 | 367.2 | 14.26 | 523.4 | 0.828 | 0.845 | 1 | 1 | 251 |
-| tt, 50 uA | PRBS7 | 10033 | 19.42 | 367.2 | 14.12 | 992.2 | 0.837 | 0.859 | 11 | 1 | 257 |
-| ss_rlow_hot_lv, 0 uA | PRBS7 | 10033 | 18.63 | 1023.4 | 13.28 | 1023.4 | 0.851 | 0.896 | 21 | 1 | 223 |
-| ss_rlow_hot_lv, 50 uA | PRBS7 | 10033 | 18.48 | 1023.4 | 12.77 | 898.4 | 0.859 | 0.911 | 31 | 1 | 228 |
+| tt, 0 uA | PRBS7 | 10033 | 19.52 | 367.2 | 14.37 | 523.4 | 0.810 | 0.827 | 1 | 1 | 250 |
+| tt, 50 uA | PRBS7 | 10033 | 19.41 | 382.8 | 14.32 | 507.8 | 0.813 | 0.834 | 11 | 1 | 263 |
+| ss_rlow_hot_lv, 0 uA | PRBS7 | 10033 | 18.61 | 1023.4 | 13.37 | 1023.4 | 0.835 | 0.880 | 21 | 1 | 286 |
+| ss_rlow_hot_lv, 50 uA | PRBS7 | 10033 | 18.46 | 1023.4 | 12.87 | 992.2 | 0.836 | 0.887 | 31 | 1 | 274 |
 
 ### Noise waveforms
 
@@ -43,10 +43,10 @@ The target is the rms that the synthesis aims at, the density integrated over it
 
 | Condition | Pattern | Band | .noise rms over the band (mV) | Target (mV) | Synthesised (mV) | Read back (mV) | .noise rms, 10 kHz to 20 GHz (mV) |
 |---|---|---|---|---|---|---|---|
-| tt, 0 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.833 | 0.832 | 0.828 | 0.828 | 0.834 |
-| tt, 50 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.840 | 0.839 | 0.837 | 0.837 | 0.841 |
-| ss_rlow_hot_lv, 0 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.851 | 0.850 | 0.851 | 0.851 | 0.852 |
-| ss_rlow_hot_lv, 50 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.860 | 0.859 | 0.859 | 0.859 | 0.861 |
+| tt, 0 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.814 | 0.814 | 0.810 | 0.810 | 0.816 |
+| tt, 50 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.815 | 0.814 | 0.813 | 0.813 | 0.816 |
+| ss_rlow_hot_lv, 0 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.834 | 0.834 | 0.835 | 0.835 | 0.836 |
+| ss_rlow_hot_lv, 50 uA | PRBS7 | 99.7 kHz to 20 GHz | 0.837 | 0.836 | 0.836 | 0.836 | 0.838 |
 
 ### Failures
 
@@ -56,7 +56,7 @@ None.
 <!-- begin ber -->
 ## Bit-error estimate
 
-Made by `make ber` (`tools/records.py ber --jobs 2`) at commit ace45a4-dirty, started 2026-12-20 13:33 UTC, 16 min in all.
+Made by `make ber` (`tools/records.py ber --jobs 4`) at commit 3ba43df-dirty, started 2026-12-21 01:29 UTC, 11 min in all.
 
 The estimate takes the noiseless eye and Gaussian noise at the decision:
 
@@ -68,17 +68,17 @@ Each condition runs the model bench with `signoff sim signoff/piarxtia.toml mode
 
 | Condition | Code | Model bench ngspice runs | Transimpedance error (dB) | Loop corner (kHz) | signoff row | Run folder |
 |---|---|---|---|---|---|---|
-| tt, 0 uA | 8 | 6 | 0.0962 | 18.2 | row model, met on the schematic: 0.0961535 dB (at most 0.5) at tt iavg=0.0 | build/records/ber/tt_iavg_0/model/spec/model/tt_iavg_0.0 |
-| tt, 50 uA | 8 | 6 | 0.119 | 21.5 | row model, met on the schematic: 0.118543 dB (at most 0.5) at tt iavg=50u | build/records/ber/tt_iavg_50u/model/spec/model/tt_iavg_50u |
-| ss_rlow_hot_lv, 0 uA | 13 | 8 | 0.116 | 17.1 | row model, met on the schematic: 0.115709 dB (at most 0.5) at ss_rlow_hot_lv iavg=0.0 | build/records/ber/ss_rlow_hot_lv_iavg_0/model/spec/model/ss_rlow_hot_lv_iavg_0.0 |
-| ss_rlow_hot_lv, 50 uA | 13 | 8 | 0.139 | 20.9 | row model, met on the schematic: 0.139063 dB (at most 0.5) at ss_rlow_hot_lv iavg=50u | build/records/ber/ss_rlow_hot_lv_iavg_50u/model/spec/model/ss_rlow_hot_lv_iavg_50u |
+| tt, 0 uA | 8 | 3 | 0.153 | 21.3 | row model, met: 0.152506 dB (at most 0.5) at tt iavg=0.0 | build/records/ber/tt_iavg_0/model/spec/model/tt_iavg_0.0 |
+| tt, 50 uA | 8 | 3 | 0.183 | 23.3 | row model, met: 0.182542 dB (at most 0.5) at tt iavg=50u | build/records/ber/tt_iavg_50u/model/spec/model/tt_iavg_50u |
+| ss_rlow_hot_lv, 0 uA | 13 | 3 | 0.173 | 19.5 | row model, met: 0.173093 dB (at most 0.5) at ss_rlow_hot_lv iavg=0.0 | build/records/ber/ss_rlow_hot_lv_iavg_0/model/spec/model/ss_rlow_hot_lv_iavg_0.0 |
+| ss_rlow_hot_lv, 50 uA | 13 | 3 | 0.209 | 21.7 | row model, met: 0.209092 dB (at most 0.5) at ss_rlow_hot_lv iavg=50u | build/records/ber/ss_rlow_hot_lv_iavg_50u/model/spec/model/ss_rlow_hot_lv_iavg_50u |
 
 | Condition | Pattern | V_eye (mV) | sigma, model (mV) | Q, model | BER, model | sigma, transistors (mV) | Q, transistors | BER, transistors | Input noise, transistors (uA) | Input noise, model (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | PRBS15 | 19.36 | 0.834 | 11.61 | 1.77e-31 | 0.761 | 12.72 | 2.38e-37 | 0.370 | 0.387 |
-| tt, 50 uA | PRBS15 | 19.21 | 0.841 | 11.42 | 1.59e-30 | 0.761 | 12.62 | 8.27e-37 | 0.373 | 0.389 |
-| ss_rlow_hot_lv, 0 uA | PRBS15 | 18.47 | 0.852 | 10.84 | 1.08e-27 | 0.756 | 12.22 | 1.22e-34 | 0.448 | 0.461 |
-| ss_rlow_hot_lv, 50 uA | PRBS15 | 18.30 | 0.861 | 10.62 | 1.16e-26 | 0.756 | 12.10 | 5.48e-34 | 0.452 | 0.466 |
+| tt, 0 uA | PRBS15 | 19.31 | 0.816 | 11.84 | 1.24e-32 | 0.740 | 13.05 | 3.31e-39 | 0.371 | 0.389 |
+| tt, 50 uA | PRBS15 | 19.18 | 0.816 | 11.75 | 3.53e-32 | 0.740 | 12.96 | 1.01e-38 | 0.374 | 0.391 |
+| ss_rlow_hot_lv, 0 uA | PRBS15 | 18.43 | 0.836 | 11.03 | 1.4e-28 | 0.738 | 12.49 | 4.3e-36 | 0.450 | 0.464 |
+| ss_rlow_hot_lv, 50 uA | PRBS15 | 18.27 | 0.838 | 10.90 | 5.74e-28 | 0.738 | 12.37 | 1.79e-35 | 0.454 | 0.468 |
 
 ### Failures
 

@@ -323,11 +323,14 @@ def expect(values, names, where):
     return [values[name] for name in names]
 
 
-def dc_session(corner, trim_conditions):
-    """A Session for DC readings of outp - outn, at the trim's conditions or at the corner's."""
+def dc_session(corner, trim_conditions, name=None):
+    """A Session for DC readings of outp - outn, at the trim's conditions or at the corner's.
+
+    name, by default trim27 or dc, names its deck and log in the run folder.
+    """
     deck = place_deck((DECKS / "trim.sp").read_text(), corner.header_trim if trim_conditions else corner.header,
                       corner.netlist, trim.DEFAULT_CODE, 0.0, trim.DCOC_EN)
-    return corner.session(deck, "trim27" if trim_conditions else "dc", trim_conditions)
+    return corner.session(deck, name or ("trim27" if trim_conditions else "dc"), trim_conditions)
 
 
 def run_trim(corner):
@@ -368,7 +371,8 @@ def bench_trim(corner):
     except trim.TrimError as refusal:
         log(f"the trim refused the part, which keeps code {trim.DEFAULT_CODE}: {refusal}")
         code, accepted = trim.DEFAULT_CODE, 0
-        with dc_session(corner, True) as session:
+        # A session of its own name, so that trim27.log keeps the search that refused the part
+        with dc_session(corner, True, "trim27_default") as session:
             tz_default27 = trim.dbohm(trim.transimpedance(session.reading, trim.DEFAULT_CODE))
     log(f"transimpedance at the corner ({corner.name})")
 
@@ -727,8 +731,8 @@ def op_session(corner):
     return corner.session(deck, "op"), commands
 
 
-def operating_point(corner, session, code, tag, table=True, iavg=0.0):
-    session, commands = session
+def operating_point(corner, session, commands, code, tag, table=True, iavg=0.0):
+    """The figures of one operating point, read in session by commands at a code and input current."""
     log(f"operating point {tag}")
     values, output = session.send(*session.inputs(code, iavg, 1), *commands)
     devices = show_table(output)
@@ -830,19 +834,20 @@ def show_table(output):
 def bench_op(corner):
     code = bench_code(corner)
     log(f"operating point at the default code and at the trimmed code {code}, in one ngspice process")
-    session = op_session(corner)
-    with session[0]:
-        default = operating_point(corner, session, trim.DEFAULT_CODE, "default")
-        trimmed = operating_point(corner, session, code, "trimmed")
+    session, commands = op_session(corner)
+    with session:
+        default = operating_point(corner, session, commands, trim.DEFAULT_CODE, "default")
+        trimmed = operating_point(corner, session, commands, code, "trimmed")
         log("offset loop at the trimmed code at the ends and inside its injection range")
         loop = {"0": trimmed["dcoc_margin_v"]}
         for tag, current in DCOC_CURRENTS.items():
             if tag != "0":
-                loaded = operating_point(corner, session, code, f"trimmed_{tag}", table=False, iavg=current)
+                loaded = operating_point(corner, session, commands, code, f"trimmed_{tag}", table=False,
+                                         iavg=current)
                 loop[tag] = loaded["dcoc_margin_v"]
         trimmed["dcoc_margin_v"] = min(loop.values())
         log(f"tails and follower sinks at codes {', '.join(map(str, TOP_CODES))}")
-        top = {top_code: operating_point(corner, session, top_code, f"code{top_code}", table=False)
+        top = {top_code: operating_point(corner, session, commands, top_code, f"code{top_code}", table=False)
                for top_code in TOP_CODES}
     figure("code", code)
     for name, value in trimmed.items():

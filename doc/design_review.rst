@@ -242,6 +242,11 @@ The landed receiver mode, with the offset loop (dcoc) and its mode pin, was read
      - medium
      - The final value is the output at a receiver-mode operating point at the same condition, and every transient runs 110 us.
      - settle bench, in CI at every corner: each of the six cases is timed against its operating point and must lie within half the 2 mV band over its last 10 us, or the bench fails.
+   * - 35
+     - The bandwidth and the peakings are read against the level at 1 MHz, which lies on the loop's bump in the receiver mode, and no document named it.
+     - low
+     - The README and datasheet name it.
+     - None: documents only.
 
 The checks that the review found sound were not rerun on the drawn loop. Of the two that it listed as not run, the residual over mismatch at the range ends is in row 32, and a dcoc_en sequence of 1, 0 and 1 at tt and 50 uA (scratch deck on the extracted chain) takes the output to its DC-coupled level, 46.75 mV, within about 2 us of the fall, and back to within 2 mV of zero 20.0 us after the rise, with no step.
 

@@ -52,7 +52,7 @@ XMC2 y idc nc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 
 * integrator
 XCI yz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, within the 10 pF budget
-XRZ y yz vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kOhm, a zero near 180 kHz under the reference filter's pole (430 kHz at tt), keeps the high-pass peaking under 0.6 dB
+XRZ y yz vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kOhm, a zero near 180 kHz under the reference filter's pole (430 kHz at tt), keeps the loop's bump under 0.5 dB above the level at 1 MHz
 
 * injection reference, 10 uA from bias into a degenerated diode
 XMNR idc idc nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ lvt, so the integrator reaches the top of the range below the pair's drains at ss_cold

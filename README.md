@@ -29,14 +29,14 @@ The corners are the locked ones, tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_co
 | Transimpedance at code 8 (reported) | none | 57.57 to 61.44 dBOhm | ss_rlow_hot_lv, ss_cold | DC-coupled | extracted | reported |
 | Output offset at code 8 in the dark (reported) | none | -3.93 to -1.07 mV | ff_cold, ss_cold | DC-coupled | extracted | reported |
 | Output offset over mismatch, 3 sigma (reported) | none | 24.5 mV (about 25 uA at the input) | tt | DC-coupled | extracted | reported |
-| -3 dB bandwidth | at least 700 MHz | 1087 MHz | ss_rlow_hot_lv, 50 uA | receiver | extracted | met |
-| Peaking | at most 1.5 dB | 0.46 dB | ss_cold, 0 uA | receiver | extracted | met |
+| -3 dB bandwidth, against the level at 1 MHz | at least 700 MHz | 1087 MHz | ss_rlow_hot_lv, 50 uA | receiver | extracted | met |
+| Peaking above the level at 1 MHz | at most 1.5 dB | 0.46 dB | ss_cold, 0 uA | receiver | extracted | met |
 | Largest \|Zin\| to 500 MHz | at most 200 Ohm | 117 Ohm | ss_hot, 50 uA | receiver | extracted | met |
 | Input-referred noise to 1 GHz (.noise estimate) | at most 0.6 uA | 0.452 uA | ss_rlow_hot_lv | receiver | extracted | met |
 | Power | at most 16 mW | 7.61 mW | tt | receiver | extracted | met |
 | Model against transistors, 1 MHz to -3 dB | at most 0.5 dB | 0.153 dB | tt | receiver | model and extracted | met |
 | Noise at typical (stretch) | at most 0.4 uA | 0.372 uA | tt | receiver | extracted | met |
-| Bandwidth at typical (stretch) | at least 1000 MHz | 1923 MHz | tt, 50 uA | receiver | extracted | met |
+| -3 dB bandwidth at typical, against the level at 1 MHz (stretch) | at least 1000 MHz | 1923 MHz | tt, 50 uA | receiver | extracted | met |
 | Trim accepts the part (own row) | accepted | accepted | every corner | DC-coupled | extracted | met |
 | Tails and follower sinks from saturation (own row) | at least 0.1 V | 0.198 V | ss_rlow_hot_lv | receiver | extracted | met |
 | The same at codes 13 to 15 (own row) | at least 0.1 V | 0.137 V | ss_rlow_hot_lv | receiver | extracted | met |
